@@ -6,9 +6,10 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 PYTHON ?= python3
 CONFIG := signoff/zaro.toml
 
-CELLS := zaro_bias zaro_input zaro_summing zaro_boost_a zaro_boost_b zaro_output
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
+LEAVES := zaro_input zaro_summing zaro_boost_a zaro_boost_b zaro_output
+CELLS := zaro_bias $(LEAVES)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/zaro_core.spice
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice) build/lvs/zaro_core.spice
 
 .PHONY: all netlists schematics function test plots clean
 
@@ -61,6 +62,32 @@ build/lvs/%.spice: cells/%.sch
 	@mkdir -p build/lvs $(HOME)/.xschem
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set lvs_ignore 1; set undo_type memory' -o build/lvs -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "LVS netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# The core level carries its leaves. Its LVS netlist drops the estimated wire loads
+# (the element lines that start with c).
+build/netlist/zaro_core.spice: $(LEAVES:%=build/netlist/%.spice) spice/zaro_core.spice
+	cat $^ > $@
+
+build/lvs/zaro_core.spice: $(LEAVES:%=build/lvs/%.spice) spice/zaro_core.spice
+	cat $(LEAVES:%=build/lvs/%.spice) > $@
+	grep -v '^c' spice/zaro_core.spice >> $@
+
+# Leaf layouts: every layout/zaro_*.tcl but the core's, run in Magic batch mode.
+# A script deletes its old .mag first, so a missing .mag means the run failed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT_SCRIPTS := $(filter-out layout/zaro_core.tcl,$(wildcard layout/zaro_*.tcl))
+LAYOUTS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.mag)
+
+.PHONY: layout
+layout: netlists $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl layout/lib.tcl build/lvs/%.spice
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@if grep -q '^Error' build/layout/$*.log || [ ! -f $@ ]; then \
+	  tail -20 build/layout/$*.log; rm -f $@; echo "layout of $* failed, see build/layout/$*.log"; exit 1; \
+	fi
 
 clean:
 	rm -rf build

@@ -1,28 +1,20 @@
 Zaro local loops: Boost A, Boost B and the ncasc servo, each broken at its amplifier output
 .include sampler.spice
 
-* The op amp wired from its leaves, with each local loop taken out to a pair of ports
+* The op amp wired from the bias generator and the core, with each local loop taken out
+* to a pair of ports
 .subckt opamp_open vdd vss inp inn out ba_amp ba bb_amp bb servo_amp ncasc
-xbias vdd vss nbias pbias pcasc ncasc_fixed vref_a vsw_p vsw_n nx1 servo_amp zaro_bias
-xinput vdd vss inp inn px1 px2 nx1 nx2 nbias pbias vsw_p vsw_n zaro_input
-xsumming vdd vss px1 px2 nx1 nx2 op on pcasc ncasc ba bb vcp vcn zaro_summing
-xboost_a vdd vss vref_a nx2 ba_amp nbias pbias pcasc ncasc_fixed zaro_boost_a
-xboost_b vdd vss px1 px2 bb_amp nbias pbias pcasc ncasc_fixed zaro_boost_b
-xoutput vdd vss op on out vcp vcn nbias pbias zaro_output
-cpx1 px1 vss 30f
-cpx2 px2 vss 30f
+xbias vdd vss nbias pbias pcasc pcasc_a ncasc_fixed vref_a vsw_p vsw_n nx1 servo_amp zaro_bias
+xcore vdd vss inp inn out nbias pbias pcasc pcasc_a ncasc_fixed vref_a vsw_p vsw_n ncasc nx1 ba_amp ba bb_amp bb
++ zaro_core
 cnx1 nx1 vss 30f
-cnx2 nx2 vss 30f
-cop op vss 20f
-con on vss 20f
-cvcp vcp vss 15f
-cvcn vcn vss 15f
+cncasc ncasc vss 15f
 cba ba vss 15f
 cbb bb vss 15f
-cncasc ncasc vss 15f
 cnbias nbias vss 25f
 cpbias pbias vss 25f
 cpcasc pcasc vss 15f
+cpcasc_a pcasc_a vss 15f
 cncasc_fixed ncasc_fixed vss 15f
 cvref_a vref_a vss 15f
 cvsw_p vsw_p vss 10f

@@ -21,8 +21,8 @@ set wr_vecnames
 run
 let vin = v(in)
 let vout = v(out)
-let nxd = v(xdut.xopamp.nx1) - v(xdut.xopamp.nx2)
-let pxd = v(xdut.xopamp.px1) - v(xdut.xopamp.px2)
+let nxd = v(xdut.xopamp.nx1) - v(xdut.xopamp.xcore.nx2)
+let pxd = v(xdut.xopamp.xcore.px1) - v(xdut.xopamp.xcore.px2)
 wrdata offset.dat vin vout nxd pxd
 .endc
 .end

@@ -3,7 +3,7 @@
 from typeout import Sheet
 
 PORTS = [("iopin", "vdd"), ("iopin", "vss"), ("opin", "nbias"), ("opin", "pbias"),
-         ("opin", "pcasc"), ("opin", "ncasc_fixed"), ("opin", "vref_a"), ("opin", "vsw_p"),
+         ("opin", "pcasc"), ("opin", "pcasc_a"), ("opin", "ncasc_fixed"), ("opin", "vref_a"), ("opin", "vsw_p"),
          ("opin", "vsw_n"), ("ipin", "nx1"), ("opin", "ncasc")]
 
 # One row per group. MOS pins are D G S B, a resistor's P M B and a capacitor's top and bottom.
@@ -21,12 +21,18 @@ ROWS = [
      ("n", "M6", ("startup", "nbias", "vss", "vss"), (1, 1, 1), "overrides pull-up once running"),
      ("n", "M7", ("pbias", "startup", "vss", "vss"), (1, 1, 1), "kicks pbias low at zero current")],
 
-    # pcasc, ncasc_fixed and vref_a
-    [("r", "R2", ("vdd", "pcasc_s", "vss"), (0.35, 56), "0.25 V at Iu/2"),
+    # pcasc (Boost B) and pcasc_a (Boost A)
+    [("r", "R2", ("vdd", "pcasc_s", "vss"), (0.35, 47), "fold nodes of Boost B high enough for bb at ff_hot"),
      ("p", "M8", ("pcasc", "pcasc", "pcasc_s", "vdd"), (5, 0.5, 1), "top cascode density at Iu/2"),
      ("n", "M9", ("pcasc", "nbias", "pcasc_m", "vss"), (5, 2, 1), "stacked pair sinks Iu/2"),
      ("n", "M10", ("pcasc_m", "nbias", "vss", "vss"), (5, 2, 1), "stacked pair sinks Iu/2"),
-     ("p", "M11", ("ncasc_m", "pbias", "vdd", "vdd"), (10, 2, 1), "stacked pair sources Iu/2"),
+     ("r", "R7", ("vdd", "pcasc_a_s", "vss"), (0.35, 84), "Boost A's top sources saturated at every corner"),
+     ("p", "M28", ("pcasc_a", "pcasc_a", "pcasc_a_s", "vdd"), (5, 0.5, 1), "as M8"),
+     ("n", "M29", ("pcasc_a", "nbias", "pcasc_a_m", "vss"), (5, 2, 1), "stacked pair sinks Iu/2"),
+     ("n", "M30", ("pcasc_a_m", "nbias", "vss", "vss"), (5, 2, 1), "stacked pair sinks Iu/2")],
+
+    # ncasc_fixed and vref_a
+    [("p", "M11", ("ncasc_m", "pbias", "vdd", "vdd"), (10, 2, 1), "stacked pair sources Iu/2"),
      ("p", "M12", ("ncasc_fixed", "pbias", "ncasc_m", "vdd"), (10, 2, 1), "stacked pair sources Iu/2"),
      ("n", "M13", ("ncasc_fixed", "ncasc_fixed", "vref_a", "vss"), (2.5, 0.5, 1), "bottom cascode density at Iu/2"),
      ("r", "R3", ("vref_a", "vss", "vss"), (0.35, 69.3), "0.30 V at Iu/2")],

@@ -13,10 +13,10 @@ def sheet():
     s.mos("nfet", "M3", 400, -200, 3, 2, "fold_n", "inn", "tail", "vss", "matches M2")
 
     # PMOS sources and cascodes at the folding nodes
-    s.mos("pfet", "M4", 0, -600, 10, 2, "fold_p", "pbias", "vdd", "vdd", "pbias copy, Iu source")
-    s.mos("pfet", "M5", 400, -600, 10, 2, "fold_n", "pbias", "vdd", "vdd", "pbias copy, Iu source")
-    s.mos("pfet", "M6", 0, -400, 40, 0.75, "mirror", "pcasc", "fold_p", "vdd", "low density, gives M4 headroom", nf=4)
-    s.mos("pfet", "M7", 400, -400, 40, 0.75, "out", "pcasc", "fold_n", "vdd", "matches M6", nf=4)
+    s.mos("pfet", "M4", 0, -600, 80, 4, "fold_p", "pbias_b", "vdd", "vdd", "copy of M13, long for the booster offset", nf=4)
+    s.mos("pfet", "M5", 400, -600, 80, 4, "fold_n", "pbias_b", "vdd", "vdd", "matches M4", nf=4)
+    s.mos("pfet", "M6", 0, -400, 56, 1.05, "mirror", "pcasc", "fold_p", "vdd", "low density, gives M4 headroom", nf=4)
+    s.mos("pfet", "M7", 400, -400, 56, 1.05, "out", "pcasc", "fold_n", "vdd", "matches M6", nf=4)
 
     # NMOS mirror and cascodes
     s.mos("nfet", "M8", 800, 0, 2, 1, "mirror_n", "mirror", "vss", "vss", "short L keeps mirror pole high")
@@ -24,11 +24,16 @@ def sheet():
     s.mos("nfet", "M10", 800, -200, 5, 1, "mirror", "ncasc_fixed", "mirror_n", "vss", "ncasc density, long L for gain")
     s.mos("nfet", "M11", 1200, -200, 5, 1, "out", "ncasc_fixed", "out_n", "vss", "matches M10")
 
+    # Local source bias at a quarter of the pbias density. The lower saturation voltage
+    # of M4 and M5 lets bb rise to about 1.5 V at ff_hot, where the P cascode needs it.
+    s.mos("pfet", "M13", 800, -600, 80, 4, "pbias_b", "pbias_b", "vdd", "vdd", "quarter density of pbias", nf=4)
+    s.mos("nfet", "M14", 1200, -600, 5, 2, "pbias_b", "nbias", "vss", "vss", "nbias copy, Iu")
+
     # clamp for recovery after slew
-    s.mos("pfet", "M12", 1600, 0, 2, 0.5, "vss", "pbias", "out", "vdd", "keeps out below about VDD-0.15 V in slew")
+    s.mos("pfet", "M12", 1600, 0, 2, 0.5, "vss", "pbias_b", "out", "vdd", "keeps out below about VDD-0.3 V in slew")
 
     # output compensation
-    s.mim("C6", 2000, 0, 5, 5, "out", "vdd", "sets the local loop's crossover below the cascode pole")
+    s.mim("C6", 2000, 0, 7, 7, "out", "vdd", "sets the local loop's crossover below the cascode pole")
 
     # estimated wire loads
     s.wire_loads(BOOSTER_LOADS, 1600, -600)

@@ -33,25 +33,25 @@ C {lab_pin.sym} 420 -170 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=vss}
 T {matches M2} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M4 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M4 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=fold_p}
-C {lab_pin.sym} -20 -600 0 0 {name=l15 lab=pbias}
+C {lab_pin.sym} -20 -600 0 0 {name=l15 lab=pbias_b}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=vdd}
-T {pbias copy, Iu source} 60 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M5 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {copy of M13, long for the booster offset} 60 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M5 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 420 -570 0 1 {name=l18 lab=fold_n}
-C {lab_pin.sym} 380 -600 0 0 {name=l19 lab=pbias}
+C {lab_pin.sym} 380 -600 0 0 {name=l19 lab=pbias_b}
 C {lab_pin.sym} 420 -600 0 1 {name=l20 lab=vdd}
-T {pbias copy, Iu source} 460 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M6 L=0.75 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches M4} 460 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=M6 L=1.05 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l21 lab=fold_p}
 C {lab_pin.sym} 20 -370 0 1 {name=l22 lab=mirror}
 C {lab_pin.sym} -20 -400 0 0 {name=l23 lab=pcasc}
 C {lab_pin.sym} 20 -400 0 1 {name=l24 lab=vdd}
 T {low density, gives M4 headroom} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M7 L=0.75 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=M7 L=1.05 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 1 {name=l25 lab=fold_n}
 C {lab_pin.sym} 420 -370 0 1 {name=l26 lab=out}
 C {lab_pin.sym} 380 -400 0 0 {name=l27 lab=pcasc}
@@ -81,28 +81,40 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l42 lab=out_n}
 C {lab_pin.sym} 1180 -200 0 0 {name=l43 lab=ncasc_fixed}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 lab=vss}
 T {matches M10} 1260 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=M13 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 820 -570 0 1 {name=l46 lab=pbias_b}
+C {lab_pin.sym} 780 -600 0 0 {name=l47 lab=pbias_b}
+C {lab_pin.sym} 820 -600 0 1 {name=l48 lab=vdd}
+T {quarter density of pbias} 860 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=M14 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 1 {name=l49 lab=pbias_b}
+C {lab_pin.sym} 1220 -570 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 1180 -600 0 0 {name=l51 lab=nbias}
+C {lab_pin.sym} 1220 -600 0 1 {name=l52 lab=vss}
+T {nbias copy, Iu} 1260 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 1620 30 0 1 {name=l46 lab=vss}
-C {lab_pin.sym} 1580 0 0 0 {name=l47 lab=pbias}
-C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vdd}
-T {keeps out below about VDD-0.15 V in slew} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 2000 30 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1620 -30 0 1 {name=l53 lab=out}
+C {lab_pin.sym} 1620 30 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l55 lab=pbias_b}
+C {lab_pin.sym} 1620 0 0 1 {name=l56 lab=vdd}
+T {keeps out below about VDD-0.3 V in slew} 1660 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l57 lab=out}
+C {lab_pin.sym} 2000 30 0 0 {name=l58 lab=vdd}
 T {sets the local loop's crossover below the cascode pole} 2060 -10 0 0 0.2 0.2 {}
 C {capa.sym} 1600 -600 0 0 {name=C1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1600 -630 0 0 {name=l51 lab=fold_p}
-C {lab_pin.sym} 1600 -570 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1600 -630 0 0 {name=l59 lab=fold_p}
+C {lab_pin.sym} 1600 -570 0 0 {name=l60 lab=vss}
 C {capa.sym} 1800 -600 0 0 {name=C2 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1800 -630 0 0 {name=l53 lab=fold_n}
-C {lab_pin.sym} 1800 -570 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1800 -630 0 0 {name=l61 lab=fold_n}
+C {lab_pin.sym} 1800 -570 0 0 {name=l62 lab=vss}
 C {capa.sym} 2000 -600 0 0 {name=C3 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2000 -630 0 0 {name=l55 lab=mirror}
-C {lab_pin.sym} 2000 -570 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 2000 -630 0 0 {name=l63 lab=mirror}
+C {lab_pin.sym} 2000 -570 0 0 {name=l64 lab=vss}
 C {capa.sym} 2200 -600 0 0 {name=C4 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2200 -630 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 2200 -570 0 0 {name=l58 lab=vss}
+C {lab_pin.sym} 2200 -630 0 0 {name=l65 lab=out}
+C {lab_pin.sym} 2200 -570 0 0 {name=l66 lab=vss}
 C {capa.sym} 2400 -600 0 0 {name=C5 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 -630 0 0 {name=l59 lab=tail}
-C {lab_pin.sym} 2400 -570 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 2400 -630 0 0 {name=l67 lab=tail}
+C {lab_pin.sym} 2400 -570 0 0 {name=l68 lab=vss}

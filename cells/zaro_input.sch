@@ -43,13 +43,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 300 0 0 {name=M4 L=2 W=65 nf=5 mult=1 ad=
 C {lab_pin.sym} 260 270 0 1 {name=l13 lab=tail_p}
 C {lab_pin.sym} 220 300 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 260 330 0 1 {name=l15 lab=nx1}
-C {lab_pin.sym} 260 300 0 1 {name=l16 lab=vdd}
-T {130 um2, pfet matching is twice as poor} 200 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 300 0 1 {name=l16 lab=tail_p}
+T {130 um2, pfet matching is twice as poor; well on tail_p against body effect} 200 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 300 0 0 {name=M5 L=2 W=65 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 270 0 1 {name=l17 lab=tail_p}
 C {lab_pin.sym} 520 300 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 560 330 0 1 {name=l19 lab=nx2}
-C {lab_pin.sym} 560 300 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 560 300 0 1 {name=l20 lab=tail_p}
 T {matches M4} 500 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 300 0 0 {name=M6 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 270 0 1 {name=l21 lab=vdd}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 520 600 0 0 {name=l30 lab=steer_n}
 C {lab_pin.sym} 560 630 0 1 {name=l31 lab=steer_n}
 C {lab_pin.sym} 560 600 0 1 {name=l32 lab=vdd}
 T {steering mirror input} 500 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 600 0 0 {name=M9 L=2 W=32 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 600 0 0 {name=M9 L=2 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 570 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l34 lab=steer_n}
 C {lab_pin.sym} 860 630 0 1 {name=l35 lab=tail_p}

@@ -14,15 +14,16 @@ C {opin.sym} 0 -480 0 0 {name=p6 lab=vcp}
 C {opin.sym} 0 -440 0 0 {name=p7 lab=vcn}
 C {ipin.sym} 0 -400 0 0 {name=p8 lab=nbias}
 C {ipin.sym} 0 -360 0 0 {name=p9 lab=pbias}
+C {opin.sym} 0 -320 0 0 {name=p10 lab=pcasc_sum}
 
 T {output pair} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=1 W=560 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vdd}
 T {L=0.5 for the VSG that the P cascodes need at ff_hot, wide to stay saturated 0.15 V from vdd} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=0.25 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=on}
 C {lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
@@ -44,13 +45,13 @@ C {lab_pin.sym} 560 250 0 1 {name=l16 lab=vss}
 T {half of Ib, equal to the stack's M9} 500 300 0 0 0.2 0.2 {}
 
 T {vcp stack, sets the quiescent current with M1} 200 380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 500 0 0 {name=M5 L=0.5 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 500 0 0 {name=M5 L=1 W=92 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 470 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 220 500 0 0 {name=l18 lab=stack_p}
 C {lab_pin.sym} 260 530 0 1 {name=l19 lab=stack_p}
 C {lab_pin.sym} 260 500 0 1 {name=l20 lab=vdd}
 T {M1 over 6.7, sets Iq} 200 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 500 0 0 {name=M6 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 500 0 0 {name=M6 L=0.5 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 470 0 1 {name=l21 lab=stack_p}
 C {lab_pin.sym} 520 500 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 560 530 0 1 {name=l23 lab=vcp}
@@ -64,13 +65,13 @@ C {lab_pin.sym} 860 500 0 1 {name=l28 lab=vss}
 T {2 Iu off nbias, the floating source copies this level for Ib} 800 550 0 0 0.2 0.2 {}
 
 T {vcn stack} 200 630 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 750 0 0 {name=M8 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 750 0 0 {name=M8 L=0.25 W=8.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 720 0 1 {name=l29 lab=stack_n}
 C {lab_pin.sym} 220 750 0 0 {name=l30 lab=stack_n}
 C {lab_pin.sym} 260 780 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 260 750 0 1 {name=l32 lab=vss}
 T {M2 over 6.7} 200 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 750 0 0 {name=M9 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 750 0 0 {name=M9 L=0.5 W=11.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 720 0 1 {name=l33 lab=vcn}
 C {lab_pin.sym} 520 750 0 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 560 780 0 1 {name=l35 lab=stack_n}
@@ -83,13 +84,61 @@ C {lab_pin.sym} 860 780 0 1 {name=l39 lab=vcn}
 C {lab_pin.sym} 860 750 0 1 {name=l40 lab=vdd}
 T {2 Iu off pbias} 800 800 0 0 0.2 0.2 {}
 
-T {Miller capacitors, 4.1 pF in all for 10 MHz at tt} 1100 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 0 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1140 -30 0 0 {name=l41 lab=out}
-C {lab_pin.sym} 1140 30 0 0 {name=l42 lab=op}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 0 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 1340 30 0 0 {name=l44 lab=on}
+T {Miller capacitors, four equal units on each side} 1100 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 0 0 0 {name=C1a model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 -30 0 0 {name=l100 lab=out}
+C {lab_pin.sym} 1140 30 0 0 {name=l101 lab=op_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=C1b model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1240 -30 0 0 {name=l102 lab=out}
+C {lab_pin.sym} 1240 30 0 0 {name=l103 lab=op_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 0 0 0 {name=C1c model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 -30 0 0 {name=l104 lab=out}
+C {lab_pin.sym} 1340 30 0 0 {name=l105 lab=op_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=C1d model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 -30 0 0 {name=l106 lab=out}
+C {lab_pin.sym} 1440 30 0 0 {name=l107 lab=op_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 0 0 0 {name=C2a model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 -30 0 0 {name=l108 lab=out}
+C {lab_pin.sym} 1540 30 0 0 {name=l109 lab=on_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 0 0 0 {name=C2b model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 -30 0 0 {name=l110 lab=out}
+C {lab_pin.sym} 1640 30 0 0 {name=l111 lab=on_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 0 0 0 {name=C2c model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 -30 0 0 {name=l112 lab=out}
+C {lab_pin.sym} 1740 30 0 0 {name=l113 lab=on_z}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 0 0 0 {name=C2d model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l114 lab=out}
+C {lab_pin.sym} 1840 30 0 0 {name=l115 lab=on_z}
+T {sets the unity-gain frequency with the input Gm} 1100 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 180 0 0 {name=R1 W=1.41 L=6.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 1140 150 0 0 {name=l301 lab=op_z}
+C {lab_pin.sym} 1140 210 0 0 {name=l302 lab=op}
+C {lab_pin.sym} 1120 180 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1540 180 0 0 {name=R2 W=1.41 L=6.6 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 1540 150 0 0 {name=l304 lab=on_z}
+C {lab_pin.sym} 1540 210 0 0 {name=l305 lab=on}
+C {lab_pin.sym} 1520 180 0 0 {name=l306 lab=vss}
+T {about 1.5 kohm, puts the Miller zero in the left half-plane near the output pole} 1100 240 0 0 0.2 0.2 {}
+
+T {pcasc_sum, one output VSG below vdd less the P cascode's headroom} 200 880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1000 0 0 {name=M11 L=1 W=76 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 970 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 220 1000 0 0 {name=l117 lab=rep_p}
+C {lab_pin.sym} 260 1030 0 1 {name=l118 lab=rep_p}
+C {lab_pin.sym} 260 1000 0 1 {name=l119 lab=vdd}
+T {copy of M5, VSG of M1 at Iq} 200 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1000 0 0 {name=M12 L=0.35 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 560 970 0 1 {name=l120 lab=rep_p}
+C {lab_pin.sym} 520 1000 0 0 {name=l121 lab=pcasc_sum}
+C {lab_pin.sym} 560 1030 0 1 {name=l122 lab=pcasc_sum}
+C {lab_pin.sym} 560 1000 0 1 {name=l123 lab=vdd}
+T {summing cascode at lower density} 500 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1000 0 0 {name=M13 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 970 0 1 {name=l124 lab=pcasc_sum}
+C {lab_pin.sym} 820 1000 0 0 {name=l125 lab=nbias}
+C {lab_pin.sym} 860 1030 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 860 1000 0 1 {name=l127 lab=vss}
+T {copy of M7} 800 1050 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1100 180 0 0 0.3 0.3 {}
 C {capa.sym} 1140 300 0 0 {name=C3 value=10f lvs_ignore=open}

@@ -17,29 +17,29 @@ C {ipin.sym} 0 -360 0 0 {name=p9 lab=pcasc}
 C {ipin.sym} 0 -320 0 0 {name=p10 lab=ncasc}
 C {ipin.sym} 0 -280 0 0 {name=p11 lab=ba}
 C {ipin.sym} 0 -240 0 0 {name=p12 lab=bb}
-C {ipin.sym} 0 -200 0 0 {name=p13 lab=vcp}
-C {ipin.sym} 0 -160 0 0 {name=p14 lab=vcn}
+C {ipin.sym} 0 -200 0 0 {name=p13 lab=nbias}
+C {ipin.sym} 0 -160 0 0 {name=p14 lab=pbias}
 
 T {mirror P and its cascodes} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=2 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=px1}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vdd}
 T {192 um2 for matching, up to 60 uA in 0.25 V} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=2 W=96 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 560 30 0 1 {name=l7 lab=px2}
 C {lab_pin.sym} 560 0 0 1 {name=l8 lab=vdd}
 T {matches M1} 500 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=M3 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=M3 L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 170 0 1 {name=l9 lab=px1}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=pcasc}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vdd}
 T {pcasc replica density, 10 uA per 10/0.5} 200 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 170 0 1 {name=l13 lab=px2}
 C {lab_pin.sym} 520 200 0 0 {name=l14 lab=bb}
 C {lab_pin.sym} 560 230 0 1 {name=l15 lab=op}
@@ -49,16 +49,16 @@ T {matches M3, gate from Boost B} 500 250 0 0 0.2 0.2 {}
 T {floating current source, a copy of the class-AB control} 200 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 450 0 0 {name=M5 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 420 0 1 {name=l17 lab=pg}
-C {lab_pin.sym} 220 450 0 0 {name=l18 lab=vcp}
+C {lab_pin.sym} 220 450 0 0 {name=l18 lab=vfp}
 C {lab_pin.sym} 260 480 0 1 {name=l19 lab=ng}
 C {lab_pin.sym} 260 450 0 1 {name=l20 lab=vdd}
-T {same as the output stage's M3} 200 500 0 0 0.2 0.2 {}
+T {carries half of Ib, copied by M12} 200 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 450 0 0 {name=M6 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 420 0 1 {name=l21 lab=pg}
-C {lab_pin.sym} 520 450 0 0 {name=l22 lab=vcn}
+C {lab_pin.sym} 520 450 0 0 {name=l22 lab=vfn}
 C {lab_pin.sym} 560 480 0 1 {name=l23 lab=ng}
 C {lab_pin.sym} 560 450 0 1 {name=l24 lab=vss}
-T {same as the output stage's M4} 500 500 0 0 0.2 0.2 {}
+T {carries half of Ib, copied by M15} 500 500 0 0 0.2 0.2 {}
 
 T {mirror N and its cascodes} 200 580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 700 0 0 {name=M7 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -87,16 +87,59 @@ C {lab_pin.sym} 560 900 0 1 {name=l40 lab=vss}
 T {matches M9} 500 950 0 0 0.2 0.2 {}
 
 T {mirror N degeneration, cuts its share of the input offset by about 2} 200 1030 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=R1 W=2 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=R1 W=2.85 L=11.4 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 240 1120 0 0 {name=l45 lab=degen1}
 C {lab_pin.sym} 240 1180 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 220 1150 0 0 {name=l47 lab=vss}
 T {1.7 kohm, about 50 mV at 30 uA} 300 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 540 1150 0 0 {name=R2 W=2 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 540 1150 0 0 {name=R2 W=2.85 L=11.4 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 540 1120 0 0 {name=l48 lab=degen2}
 C {lab_pin.sym} 540 1180 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 520 1150 0 0 {name=l50 lab=vss}
 T {matches R1} 600 1140 0 0 0.2 0.2 {}
+
+T {floating source bias, replicas of mirror P, mirror N and the floating pair at Iu} 200 1250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1370 0 0 {name=M11 L=2 W=144 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 1340 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 220 1370 0 0 {name=l202 lab=fp_s}
+C {lab_pin.sym} 260 1400 0 1 {name=l203 lab=fp_s}
+C {lab_pin.sym} 260 1370 0 1 {name=l204 lab=vdd}
+T {mirror P at its density with Ib} 200 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1370 0 0 {name=M12 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 560 1340 0 1 {name=l205 lab=fp_s}
+C {lab_pin.sym} 520 1370 0 0 {name=l206 lab=vfp}
+C {lab_pin.sym} 560 1400 0 1 {name=l207 lab=vfp}
+C {lab_pin.sym} 560 1370 0 1 {name=l208 lab=vdd}
+T {copy of M5} 500 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1370 0 0 {name=M13 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1340 0 1 {name=l209 lab=vfp}
+C {lab_pin.sym} 820 1370 0 0 {name=l210 lab=nbias}
+C {lab_pin.sym} 860 1400 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 860 1370 0 1 {name=l212 lab=vss}
+T {Iu} 800 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1620 0 0 {name=M14 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 1590 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 220 1620 0 0 {name=l214 lab=pbias}
+C {lab_pin.sym} 260 1650 0 1 {name=l215 lab=vfn}
+C {lab_pin.sym} 260 1620 0 1 {name=l216 lab=vdd}
+T {Iu} 200 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 1620 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 560 1590 0 1 {name=l217 lab=vfn}
+C {lab_pin.sym} 520 1620 0 0 {name=l218 lab=vfn}
+C {lab_pin.sym} 560 1650 0 1 {name=l219 lab=fn_s}
+C {lab_pin.sym} 560 1620 0 1 {name=l220 lab=vss}
+T {copy of M6} 500 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1620 0 0 {name=M16 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 860 1590 0 1 {name=l221 lab=fn_s}
+C {lab_pin.sym} 820 1620 0 0 {name=l222 lab=fn_s}
+C {lab_pin.sym} 860 1650 0 1 {name=l223 lab=fn_r}
+C {lab_pin.sym} 860 1620 0 1 {name=l224 lab=vss}
+T {mirror N at its density with Ib} 800 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1140 1620 0 0 {name=R3 W=1.41 L=11.4 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 1140 1590 0 0 {name=l225 lab=fn_r}
+C {lab_pin.sym} 1140 1650 0 0 {name=l226 lab=vss}
+C {lab_pin.sym} 1120 1620 0 0 {name=l227 lab=vss}
+T {twice R1 at half its current} 1200 1610 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 800 -120 0 0 0.3 0.3 {}
 C {capa.sym} 840 0 0 0 {name=C1 value=30f lvs_ignore=open}

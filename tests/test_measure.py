@@ -37,6 +37,11 @@ def test_offset_in_sweep_order():
     assert measure.span(measure.offset_mv(vin, vout)) == pytest.approx(1.7)
 
 
+@pytest.mark.parametrize("values", [[-0.3, 0.1, 0.5], [0.5, 0.1, -0.3]])
+def test_span_across_zero(values):
+    assert measure.span(values) == pytest.approx(0.8)
+
+
 @pytest.mark.parametrize(
     "values, expected",
     [([3.0, -5.0], -5.0), ([-5.0, 3.0], -5.0), ([5.0, -3.0], 5.0), ([-3.0, 5.0], 5.0)],
@@ -232,6 +237,23 @@ def test_step_failures():
     inverted = LOW + HIGH - rc_edge(time, 10e-9, LOW, HIGH, 2e-9)
     with pytest.raises(MeasureError, match="does not follow"):
         measure.steps(time, vin, inverted)
+
+
+def test_step_time_order():
+    time = np.arange(0, 100e-9, 1e-12)
+    vin = np.where(time < 10e-9, 0.0, 1.0)
+    vout = np.where(time < 10e-9, 0.0, 1 - np.exp(-(time - 10e-9) / 4e-9))
+
+    # a repeated time point, as at a breakpoint, is accepted
+    repeated = np.insert(time, 5000, time[5000])
+    (step,) = measure.steps(repeated, np.insert(vin, 5000, vin[5000]),
+                            np.insert(vout, 5000, vout[5000]))
+    assert step.settle == pytest.approx(4e-9 * math.log(1000), abs=0.01e-9)
+
+    swapped = time.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(MeasureError, match="time is not increasing"):
+        measure.steps(swapped, vin, vout)
 
 
 # start-up

@@ -158,6 +158,29 @@ def test_function():
     assert values(figures, "error_mv") == pytest.approx(errors, rel=1e-4)
 
 
+def test_offset_of_both_signs():
+    figures = passes("offset", CASES / "offset_both_signs")
+    vin = np.round(np.arange(0.15, 1.6501, 0.1), 6)
+    assert values(figures, "vos_mv") == pytest.approx(0.3 - 0.8 * (vin - 0.15) / 1.5, abs=1e-4)
+    assert values(figures, "vos_span_mv") == pytest.approx([0.8], abs=1e-4)
+    assert values(figures, "nx_diff_mv") == pytest.approx([-4.2])
+    assert values(figures, "px_diff_mv") == pytest.approx([2.5])
+
+
+def test_function_with_slow_switch_edge():
+    # phi falls through 1.71, 1.26 and 0.54 V, and vcap loses 1 mV once it is below 1.62 V
+    figures = passes("function", CASES / "function_injection")
+    levels = [0.9, 0.15, 1.65, 0.4, 1.4, 0.65, 1.15, 1.0]
+    assert values(figures, "level_v") == pytest.approx(levels)
+
+    held, errors = 0.0, []
+    for level in levels:
+        error = (held - level) * math.exp(-40 / 5)
+        errors.append(1000 * abs(error))
+        held = level + error - 1e-3
+    assert values(figures, "error_mv") == pytest.approx(errors, rel=1e-4)
+
+
 # broken inputs
 
 def test_environment_errors(tmp_path):
@@ -254,3 +277,30 @@ def test_command_line(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "startup_1us.dat: file not found" in done.stderr
+
+
+def test_loop_level_must_be_constant(tmp_path):
+    folder = copy_cases(tmp_path)
+    blocks = wrdata.read(folder / "loop.dat")
+    blocks[1].columns["vcm"] = blocks[1]["vcm"] + 1e-4 * np.arange(len(blocks[1]))
+    columns = [(b.scale, b["vcm"], b["lre"], b["lim"]) for b in blocks]
+    wrdata.write(folder / "loop.dat", ["frequency", "vcm", "lre", "lim"], columns)
+    assert "loop.dat: 'vcm' varies within the block at line 28" in fails("loop", folder)
+
+
+def test_settle_time_must_not_run_backwards(tmp_path):
+    block = wrdata.read_one(CASES / "settle.dat")
+    time = block.scale.copy()
+    time[[2, 3]] = time[[3, 2]]
+    wrdata.write(tmp_path / "settle.dat", ["time", "vin", "vout"],
+                 [(time, block["vin"], block["vout"])])
+    assert "settle.dat: time is not increasing" in fails("settle", tmp_path)
+
+
+@pytest.mark.filterwarnings("ignore:overflow encountered")
+def test_overflowing_figure_is_refused(tmp_path):
+    # a diverged output near the float limit gives an infinite offset in mV
+    vin = np.array([0.9, 0.15, 1.65])
+    vout = np.array([0.8992, 1e308, 1.6525])
+    wrdata.write(tmp_path / "mismatch.dat", ["v-sweep", "vin", "vout"], [(vin, vin, vout)])
+    assert "vos_low_mv is not a finite number" in fails("mismatch", tmp_path)

@@ -1,0 +1,35 @@
+# Test cases
+
+The records in this folder stand in for the `wrdata` files that the benches write, so the
+measurement package can be tested against figures that are known in advance. Each folder
+holds records under the names that `zaro.post` expects, so a test can point `SIGNOFF_DIR`
+at it. Most of them are synthetic and written by `make_cases.py`. Two were recorded from
+simulator runs and are kept as they came.
+
+## Synthetic records
+
+Run `python3 tests/cases/make_cases.py` from the top of the project to write them again
+(give a folder as the argument to write them elsewhere). `tests/test_cases.py` writes them
+into a temporary folder and checks that every file here is byte-identical to what the script
+writes, and that no other record turns up without an entry below. A new synthetic case is
+added to the script, never typed into a file.
+
+| File | Content |
+|---|---|
+| `offset.dat` | 16 points from 0.15 V to 1.65 V, offset 0.4 mV + 2 mV/V² (vin - 0.9 V)², a few nonzero nxd and pxd values |
+| `offset_both_signs/offset.dat` | same sweep, offset falling linearly from +0.3 mV to -0.5 mV, largest nxd and pxd differences after the smaller ones of the other sign |
+| `mismatch.dat` | three levels out of order, offsets -0.8, 1.2 and 2.5 mV |
+| `startup_1us.dat`, `startup_20us.dat` | supply ramps of 1 us and 20 us to 1.8 V with vin at 0.9 V. The output reaches vin at 1.4 us in the first, and comes within 0.3 mV of it at 12 us, before the ramp ends, in the second |
+| `cascode_a.dat`, `cascode_b.dat`, `cascode_servo.dat` | one- and two-pole loop gains at levels 0.3 V and 1.5 V, four points per decade from 1 kHz to 1 GHz |
+| `function.dat` | eight sampling windows that track with 5 ns for 39 ns, phi switching in one sample |
+| `function_injection/function.dat` | the same windows with phi falling through 1.71, 1.26 and 0.54 V and a 1 mV charge step on vcap once phi is below 90 % of VDD |
+
+## Recorded files
+
+The reader takes any line that does not start with a number as a header, so a `.dat` file
+cannot carry a comment. What can be told of these two files is therefore kept here.
+
+| File | What the file shows | What cannot be told |
+|---|---|---|
+| `loop.dat` | Three AC blocks at vcm 0.3, 0.9 and 1.5 V, five points per decade from 10 kHz to 1 GHz. The loop gain is that of a gain of 1000 with poles at 10 kHz and at 15, 20 and 30 MHz (in that vcm order) to within 3e-8, which is more than the print rounding, so it is a simulator result of a behavioural two-pole loop and not of the transistor netlists. It is not from `benches/loop.sp` as that bench stands, which sweeps 20 points per decade from 1 kHz in common-mode steps of 10 mV or less. | the deck, corner and simulator version |
+| `settle.dat` | 77 samples at 1 ns. vin steps from 0.35 V to 1.35 V between 4 and 5 ns and back between 40 and 41 ns, and vout follows an RC of 3 ns to within 1.1 uV. ba and bb are, to the last printed digit, 0.235 V + 0.1 (vout - 0.35 V) and 1.565 V - 0.1 (vout - 0.35 V), so they are stand-ins and not bias nodes of the buffer. The `v(...)` column names show a deck that wrote node voltages directly. `benches/settle.sp` writes `vin vout ba bb` from a 3 us run with its steps at 1 us and 2 us, so it is not that bench. | the deck, corner and simulator version |
