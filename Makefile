@@ -79,8 +79,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_SCRIPTS := $(filter-out layout/zaro_core.tcl,$(wildcard layout/zaro_*.tcl))
 LAYOUTS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.mag)
 
-.PHONY: layout
-layout: netlists $(LAYOUTS)
+.PHONY: layout layout_plot
+layout: netlists $(LAYOUTS) build/layout/zaro_core.mag
 
 build/layout/%.mag: layout/%.tcl layout/lib.tcl build/lvs/%.spice
 	@mkdir -p build/layout
@@ -88,6 +88,19 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl build/lvs/%.spice
 	@if grep -q '^Error' build/layout/$*.log || [ ! -f $@ ]; then \
 	  tail -20 build/layout/$*.log; rm -f $@; echo "layout of $* failed, see build/layout/$*.log"; exit 1; \
 	fi
+
+# The core places the finished leaves as subcells, so it is drawn last.
+build/layout/zaro_core.mag: layout/zaro_core.tcl layout/lib.tcl build/lvs/zaro_core.spice $(LAYOUTS)
+	@mkdir -p build/layout
+	$(MAGIC) $< </dev/null >build/layout/zaro_core.log 2>&1 || { tail -20 build/layout/zaro_core.log; exit 1; }
+	@if grep -q '^Error' build/layout/zaro_core.log || [ ! -f $@ ]; then \
+	  tail -20 build/layout/zaro_core.log; rm -f $@; echo "layout of zaro_core failed, see build/layout/zaro_core.log"; exit 1; \
+	fi
+
+# Picture of the core layout, committed under doc/plots
+layout_plot: build/layout/zaro_core.mag
+	@mkdir -p doc/plots
+	klayout -zz -rd gds=build/layout/zaro_core.gds -rd out=doc/plots/zaro_core_layout.png -r layout/plot_core.py
 
 clean:
 	rm -rf build

@@ -14,7 +14,8 @@ vphib phib 0 0
 * Each watched device has a copy here whose terminals are set, by the control block,
 * to the node voltages that the buffer gives its original. The copy's own operating
 * point then gives the saturation voltage, which works on an extracted core too, where
-* the original devices are renumbered. Sizes follow zaro_summing and zaro_output.
+* the original devices are renumbered. Sizes follow zaro_summing and zaro_output, and
+* the mirror gates pg and ng are pins of zaro_summing so that they keep their names there.
 xsum3 d3 g3 s3 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=6
 vsum3_d d3 0 0
 vsum3_g g3 0 0
@@ -53,8 +54,8 @@ foreach level $levels
   * copy the terminal voltages
   let px1 = v(xdut.xopamp.xcore.px1)
   let px2 = v(xdut.xopamp.xcore.px2)
-  let pg = v(xdut.xopamp.xcore.xsumming.pg)
-  let ng = v(xdut.xopamp.xcore.xsumming.ng)
+  let pg = v(xdut.xopamp.xcore.pg)
+  let ng = v(xdut.xopamp.xcore.ng)
   let nx1 = v(xdut.xopamp.nx1)
   let nx2 = v(xdut.xopamp.xcore.nx2)
   let op = v(xdut.xopamp.xcore.op)

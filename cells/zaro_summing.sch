@@ -19,6 +19,8 @@ C {ipin.sym} 0 -280 0 0 {name=p11 lab=ba}
 C {ipin.sym} 0 -240 0 0 {name=p12 lab=bb}
 C {ipin.sym} 0 -200 0 0 {name=p13 lab=nbias}
 C {ipin.sym} 0 -160 0 0 {name=p14 lab=pbias}
+C {iopin.sym} 0 -120 0 0 {name=p15 lab=pg}
+C {iopin.sym} 0 -80 0 0 {name=p16 lab=ng}
 
 T {mirror P and its cascodes} 200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

@@ -2,7 +2,8 @@
 .subckt zaro_core vdd vss inp inn out nbias pbias pcasc pcasc_a ncasc_fixed vref_a vsw_p
 + vsw_n ncasc nx1 ba_out ba bb_out bb
 xinput vdd vss inp inn px1 px2 nx1 nx2 nbias pbias vsw_p vsw_n zaro_input
-xsumming vdd vss px1 px2 nx1 nx2 op on pcasc_sum ncasc ba bb nbias pbias zaro_summing
+xsumming vdd vss px1 px2 nx1 nx2 op on pcasc_sum ncasc ba bb nbias pbias pg ng
++ zaro_summing
 xboost_a vdd vss vref_a nx2 ba_out nbias pbias pcasc_a ncasc_fixed zaro_boost_a
 xboost_b vdd vss px1 px2 bb_out nbias pbias pcasc ncasc_fixed zaro_boost_b
 xoutput vdd vss op on out vcp vcn nbias pbias pcasc_sum zaro_output
