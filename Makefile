@@ -11,7 +11,7 @@ CELLS := zaro_bias $(LEAVES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/zaro_core.spice
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice) build/lvs/zaro_core.spice
 
-.PHONY: all netlists schematics function test plots clean
+.PHONY: all netlists schematics function test plots crossings clean
 
 VENV := build/venv
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
@@ -44,6 +44,14 @@ plots: netlists $(VENV)/ready
 test: netlists $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
 	$(RUN) signoff run $(CONFIG)
+
+# Each block's shortest bench at the crossings of the specification's ranges, on the
+# extracted core. Outside CI; the results are recorded in doc/crossings.md.
+CROSSINGS := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
+CROSSING_BENCHES := startup offset cascode headroom gain loop
+crossings: netlists layout $(VENV)/ready
+	$(RUN) signoff sim signoff/zaro_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
+	@echo "table: build/signoff/crossings/spec/table.md"
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
 

@@ -28,8 +28,9 @@ rsource source in 1k
 vphi phi 0 {vdd}
 vphib phib 0 0
 
-* Each loop is opened by a voltage and a current injection at the amplifier output
-* (Middlebrook), which keeps the cascode gate loading the booster.
+* Each loop is opened by a voltage and a current injection at the amplifier output, which
+* keeps the cascode gate loading the booster (R. D. Middlebrook, "Measurement of loop gain
+* in feedback systems", 1975).
 
 * Boost A loop
 xa vdd 0 in out_a out_a ba_amp_a ba_a bb_a bb_a ncasc_a ncasc_a opamp_open

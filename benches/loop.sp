@@ -10,8 +10,9 @@ xsample vdd 0 out top phi phib adc_sampler
 vphi phi 0 {vdd}
 vphib phib 0 0
 
-* Feedback path opened by a voltage and a current injection (Middlebrook), so the
-* input pair's gate capacitance still loads the output.
+* Feedback path opened by a voltage and a current injection, so the input pair's gate
+* capacitance still loads the output (R. D. Middlebrook, "Measurement of loop gain in
+* feedback systems", 1975).
 vprobe out junction 0
 vinject junction inn dc 0 ac 1
 iinject 0 junction dc 0 ac 0

@@ -21,25 +21,25 @@ C {lab_pin.sym} 20 30 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {nbias copy, Iu tail} 60 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M2 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=fold_p}
 C {lab_pin.sym} 20 -170 0 1 {name=l6 lab=tail}
 C {lab_pin.sym} -20 -200 0 0 {name=l7 lab=inp}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {sets booster bandwidth} 60 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {gm against the fold current error} 60 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M3 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l9 lab=fold_n}
 C {lab_pin.sym} 420 -170 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 380 -200 0 0 {name=l11 lab=inn}
 C {lab_pin.sym} 420 -200 0 1 {name=l12 lab=vss}
 T {matches M2} 460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M4 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M4 L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=fold_p}
 C {lab_pin.sym} -20 -600 0 0 {name=l15 lab=pbias_b}
 C {lab_pin.sym} 20 -600 0 1 {name=l16 lab=vdd}
 T {copy of M13, long for the booster offset} 60 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M5 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=M5 L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 420 -570 0 1 {name=l18 lab=fold_n}
 C {lab_pin.sym} 380 -600 0 0 {name=l19 lab=pbias_b}
@@ -81,12 +81,12 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l42 lab=out_n}
 C {lab_pin.sym} 1180 -200 0 0 {name=l43 lab=ncasc_fixed}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 lab=vss}
 T {matches M10} 1260 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=M13 L=4 W=80 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -600 0 0 {name=M13 L=4 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -630 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 820 -570 0 1 {name=l46 lab=pbias_b}
 C {lab_pin.sym} 780 -600 0 0 {name=l47 lab=pbias_b}
 C {lab_pin.sym} 820 -600 0 1 {name=l48 lab=vdd}
-T {quarter density of pbias} 860 -610 0 0 0.2 0.2 {}
+T {an eighth of the pbias density} 860 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=M14 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 1 {name=l49 lab=pbias_b}
 C {lab_pin.sym} 1220 -570 0 1 {name=l50 lab=vss}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l55 lab=pbias_b}
 C {lab_pin.sym} 1620 0 0 1 {name=l56 lab=vdd}
 T {keeps out below about VDD-0.3 V in slew} 1660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l57 lab=out}
 C {lab_pin.sym} 2000 30 0 0 {name=l58 lab=vdd}
 T {sets the local loop's crossover below the cascode pole} 2060 -10 0 0 0.2 0.2 {}

@@ -110,15 +110,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 0 0 0 {name=C2d model=cap_mim_m3_1 W=16 L
 C {lab_pin.sym} 1840 -30 0 0 {name=l114 lab=out}
 C {lab_pin.sym} 1840 30 0 0 {name=l115 lab=on_z}
 T {sets the unity-gain frequency with the input Gm} 1100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 180 0 0 {name=R1 W=1.41 L=6.6 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1140 180 0 0 {name=R1 W=1.41 L=8.8 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 1140 150 0 0 {name=l301 lab=op_z}
 C {lab_pin.sym} 1140 210 0 0 {name=l302 lab=op}
 C {lab_pin.sym} 1120 180 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1540 180 0 0 {name=R2 W=1.41 L=6.6 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1540 180 0 0 {name=R2 W=1.41 L=8.8 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 1540 150 0 0 {name=l304 lab=on_z}
 C {lab_pin.sym} 1540 210 0 0 {name=l305 lab=on}
 C {lab_pin.sym} 1520 180 0 0 {name=l306 lab=vss}
-T {about 1.5 kohm, puts the Miller zero in the left half-plane near the output pole} 1100 240 0 0 0.2 0.2 {}
+T {about 2 kohm, puts the Miller zero in the left half-plane near the output pole} 1100 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 180 0 0 {name=C3a model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 150 0 0 {name=l321 lab=op_z}
+C {lab_pin.sym} 1340 210 0 0 {name=l322 lab=op}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1740 180 0 0 {name=C4a model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1740 150 0 0 {name=l323 lab=on_z}
+C {lab_pin.sym} 1740 210 0 0 {name=l324 lab=on}
+T {about 0.4 pF across R1 and R2, so the Miller capacitors hold out again above a few hundred MHz} 1100 270 0 0 0.2 0.2 {}
 
 T {pcasc_sum, one output VSG below vdd less the P cascode's headroom} 200 880 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1000 0 0 {name=M11 L=1 W=76 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -147,3 +154,9 @@ C {lab_pin.sym} 1140 330 0 0 {name=l46 lab=vss}
 C {capa.sym} 1340 300 0 0 {name=C4 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1340 270 0 0 {name=l47 lab=stack_n}
 C {lab_pin.sym} 1340 330 0 0 {name=l48 lab=vss}
+C {capa.sym} 1540 300 0 0 {name=C5 value=185f lvs_ignore=open}
+C {lab_pin.sym} 1540 270 0 0 {name=l311 lab=op_z}
+C {lab_pin.sym} 1540 330 0 0 {name=l312 lab=vss}
+C {capa.sym} 1740 300 0 0 {name=C6 value=185f lvs_ignore=open}
+C {lab_pin.sym} 1740 270 0 0 {name=l313 lab=on_z}
+C {lab_pin.sym} 1740 330 0 0 {name=l314 lab=vss}

@@ -144,9 +144,9 @@ C {lab_pin.sym} 1120 1620 0 0 {name=l227 lab=vss}
 T {twice R1 at half its current} 1200 1610 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 800 -120 0 0 0.3 0.3 {}
-C {capa.sym} 840 0 0 0 {name=C1 value=30f lvs_ignore=open}
+C {capa.sym} 840 0 0 0 {name=C1 value=260f lvs_ignore=open}
 C {lab_pin.sym} 840 -30 0 0 {name=l41 lab=pg}
 C {lab_pin.sym} 840 30 0 0 {name=l42 lab=vss}
-C {capa.sym} 1040 0 0 0 {name=C2 value=30f lvs_ignore=open}
+C {capa.sym} 1040 0 0 0 {name=C2 value=95f lvs_ignore=open}
 C {lab_pin.sym} 1040 -30 0 0 {name=l43 lab=ng}
 C {lab_pin.sym} 1040 30 0 0 {name=l44 lab=vss}

@@ -11,6 +11,7 @@ namespace eval layout {
     variable units {}
     variable rows {}
     variable pins {}
+    variable right_pins {}
     variable extent {0 0 0 0}
     variable dummy_count 0
     variable scratch ""
@@ -214,6 +215,7 @@ proc layout::start {cell} {
     set units [dict create]
     set rows {}
     set pins {}
+    set layout::right_pins {}
     set layout::dummy_count 0
     set draft ${cell}_draft
     set layout::scratch [file join $root build layout cells $cell]
@@ -656,7 +658,9 @@ proc layout::capacitor {name x y} {
 # Draws the channels' tracks, the stubs from the terminals, the spines, the rails
 # and the pins. Capacitors are {device row} pairs: each MIM unit is placed to the
 # right of the spines beside that row, and its plates join their nets' spines on
-# metal2 within the row's band, where no track runs.
+# metal2 within the row's band, where no track runs. Pins go on the left edge,
+# except those of the ports listed in right_pins, whose tracks run on past the
+# spines to the right edge.
 proc layout::route {placement {capacitors {}}} {
     variable netlist
     variable track_pitch
@@ -665,6 +669,7 @@ proc layout::route {placement {capacitors {}}} {
     variable channel_clearance
     variable rail_height
     variable pins
+    variable right_pins
     variable extent
 
     set channels [dict get $placement channels]
@@ -697,10 +702,17 @@ proc layout::route {placement {capacitors {}}} {
     set spine_right [expr {$spine_x0 + $index * $track_pitch}]
     set spine_span [dict create]
     set width [expr {$spine_right + 200}]
+    if {$right_pins ne ""} {
+        if {$capacitors ne ""} {
+            error "pins on the right edge would cross the capacitors"
+        }
+        set width [expr {$spine_right + 360}]
+    }
 
     # tracks and stubs
     set pin_done {}
     set pin_column 0
+    set right_column 0
     foreach channel $channels {
         set nets [dict get $channel nets]
         set base [dict get $channel y]
@@ -736,9 +748,15 @@ proc layout::route {placement {capacitors {}}} {
                 dict lappend spine_span $net $ty
             }
             if {$net in $ports && $net ni {vdd vss} && $net ni $pin_done} {
-                set px [expr {$pin_column % 2 == 0 ? 100 : 260}]
-                incr pin_column
-                set x1 [expr {min($x1, $px)}]
+                if {$net in $right_pins} {
+                    set px [expr {$width - ($right_column % 2 == 0 ? 100 : 260)}]
+                    incr right_column
+                    set x2 [expr {max($x2, $px)}]
+                } else {
+                    set px [expr {$pin_column % 2 == 0 ? 100 : 260}]
+                    incr pin_column
+                    set x1 [expr {min($x1, $px)}]
+                }
                 lappend pins [list $net $px $ty]
                 lappend pin_done $net
             }

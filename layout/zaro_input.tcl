@@ -2,6 +2,9 @@
 source [file join [file dirname [info script]] lib.tcl]
 layout::start zaro_input
 
+# every signal pin faces the summing stage
+set layout::right_pins [dict get $layout::netlist ports]
+
 # The larger device of a mirror is drawn as fingers of the smaller one's finger
 # where the width ratio is whole, otherwise as the schematic's device.
 proc mirror_units {small large} {

@@ -4,13 +4,16 @@ source [file join [file dirname [info script]] lib.tcl]
 
 layout::start zaro_summing
 
+# pins toward the output stage, on the right edge
+set layout::right_pins {op on pcasc bb}
+
 # Floating current source and its bias, n cascodes, n mirror
 set floating_n [layout::divide M6]
 set bias_n [concat [layout::divide M13] [layout::divide M15] [layout::divide M16]]
 set cascode_n [layout::with_dummies [layout::matched_line M7 M8] vss]
 set mirror_n [layout::with_dummies [layout::matched_line M9 M10] vss]
 
-# p side, each group above its n counterpart
+# p side, its cascodes last beside the pins on the right edge
 set floating_p [layout::divide M5]
 set bias_p [concat [layout::divide M11] [layout::divide M12] [layout::divide M14]]
 set cascode_p [layout::with_dummies [layout::matched_line M3 M4] vdd]
@@ -18,7 +21,7 @@ set mirror_p [layout::with_dummies [layout::matched_line M1 M2] vdd]
 
 set drawn [layout::add_rows [list \
     [list nmos $floating_n $bias_n $cascode_n $mirror_n] \
-    [list pmos $floating_p $bias_p $cascode_p $mirror_p]]]
+    [list pmos $floating_p $bias_p $mirror_p $cascode_p]]]
 
 # Degeneration resistors, matched with dummies, and the bias resistor
 set degeneration {R1 R2}

@@ -8,8 +8,9 @@ transient steps did not support.
 
 Fix: every loop bench (cascode and loop) now opens its loop with a series voltage
 injection and a shunt current injection at the same point and combines the two ratios as
-Middlebrook did, T = (Tv Ti - 1) / (Tv + Ti + 2). Both sides keep their real impedances.
-The servo loop, whose output load is small, gave the same margin both ways (84.6 and 85.1
-degrees at tt), which checks the combination.
+R. D. Middlebrook did in "Measurement of loop gain in feedback systems" (International
+Journal of Electronics, 1975), T = (Tv Ti - 1) / (Tv + Ti + 2). Both sides keep their real
+impedances. Where one side's impedance dominates, as at the servo's output, either ratio
+alone gives nearly the same margin as the combination.
 
-Figures here are from the schematic netlists, run with `signoff sim` or `signoff run` on signoff/zaro.toml at the corner named.
+The 400 MHz crossover and the -33 degrees are from `signoff sim` of that first cascode bench at tt, on the schematic netlists of the first circuit.

@@ -9,4 +9,4 @@ Fix: the stacks went back to 2 Iu. Their replicas of the class-AB devices are tw
 as the devices themselves, since those carry about half the stack current, and the
 quiescent current is set by the width of the output replicas (one 6.7th of the output pair).
 
-Figures here are from the schematic netlists, run with `signoff sim` or `signoff run` on signoff/zaro.toml at the corner named.
+Figures here are from `signoff sim` and `signoff run` of signoff/zaro.toml on the schematic netlists of the first circuit, at the corner named (commit 9374032 and the commits before it), before the re-centring described in ff-hot-cascode-headroom.md.

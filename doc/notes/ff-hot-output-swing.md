@@ -29,4 +29,4 @@ Attempts, each a whole loop run at ff_hot on the schematic:
 The folding-node levels still come from Iu times a resistor and rise with temperature while
 the lvt gate voltages fall, so ff_hot keeps the least headroom of the three corners.
 
-Figures here are from the schematic netlists, run with `signoff sim` or `signoff run` on signoff/zaro.toml at the corner named.
+Figures here are from `signoff sim` and `signoff run` of signoff/zaro.toml on the schematic netlists of the first circuit, at the corner named (commit 9374032 and the commits before it), before the re-centring described in ff-hot-cascode-headroom.md.

@@ -10,4 +10,4 @@ clock feedthrough of the ADC's switch, not the buffer's error.
 Fix: the end of the acquisition window is taken where the control leaves 90% of VDD. The
 errors at tt then fell to 0.2 mV and below.
 
-Figures here are from the schematic netlists, run with `signoff sim` or `signoff run` on signoff/zaro.toml at the corner named.
+Figures here are from `signoff sim` and `signoff run` of signoff/zaro.toml on the schematic netlists of the first circuit, at the corner named (commit 9374032 and the commits before it), before the re-centring described in ff-hot-cascode-headroom.md.

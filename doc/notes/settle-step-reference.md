@@ -9,4 +9,4 @@ on that one sample.
 Fix: the settle bench writes the source voltage ahead of the 50 ohm as `vin`, which is the
 clean 1 ns edge that the settling time is measured from.
 
-Figures here are from the schematic netlists, run with `signoff sim` or `signoff run` on signoff/zaro.toml at the corner named.
+Figures here are from `signoff sim` and `signoff run` of signoff/zaro.toml on the schematic netlists of the first circuit, at the corner named (commit 9374032 and the commits before it), before the re-centring described in ff-hot-cascode-headroom.md.
