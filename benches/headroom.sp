@@ -20,7 +20,7 @@ xsum3 d3 g3 s3 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=6
 vsum3_d d3 0 0
 vsum3_g g3 0 0
 vsum3_s s3 0 0
-xsum4 d4 g4 s4 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2
+xsum4 d4 g4 s4 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=2
 vsum4_d d4 0 0
 vsum4_g g4 0 0
 vsum4_s s4 0 0

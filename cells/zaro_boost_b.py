@@ -33,7 +33,8 @@ def sheet():
     s.mos("pfet", "M12", 1600, 0, 2, 0.5, "vss", "pbias_b", "out", "vdd", "keeps out below about VDD-0.3 V in slew")
 
     # output compensation
-    s.mim("C6", 2000, 0, 10, 10, "out", "vdd", "sets the local loop's crossover below the cascode pole")
+    s.mim("C6", 2000, 0, 10, 10, "out", "comp", "sets the local loop's crossover below the cascode pole")
+    s.mos("pfet", "M15", 2400, -600, 3, 3, "comp", "vss", "vdd", "vdd", "fully on, about 25 kohm in series with C6 for a zero near the crossover")
 
     # estimated wire loads
     s.wire_loads(BOOSTER_LOADS, 1600, -600)

@@ -101,20 +101,26 @@ C {lab_pin.sym} 1620 0 0 1 {name=l56 lab=vdd}
 T {keeps out below about VDD-0.3 V in slew} 1660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 0 0 0 {name=C6 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 2000 30 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 2000 30 0 0 {name=l58 lab=comp}
 T {sets the local loop's crossover below the cascode pole} 2060 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -600 0 0 {name=M15 L=3 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 2420 -570 0 1 {name=l60 lab=comp}
+C {lab_pin.sym} 2380 -600 0 0 {name=l61 lab=vss}
+C {lab_pin.sym} 2420 -600 0 1 {name=l62 lab=vdd}
+T {fully on, about 25 kohm in series with C6 for a zero near the crossover} 2460 -610 0 0 0.2 0.2 {}
 C {capa.sym} 1600 -600 0 0 {name=C1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1600 -630 0 0 {name=l59 lab=fold_p}
-C {lab_pin.sym} 1600 -570 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1600 -630 0 0 {name=l63 lab=fold_p}
+C {lab_pin.sym} 1600 -570 0 0 {name=l64 lab=vss}
 C {capa.sym} 1800 -600 0 0 {name=C2 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1800 -630 0 0 {name=l61 lab=fold_n}
-C {lab_pin.sym} 1800 -570 0 0 {name=l62 lab=vss}
+C {lab_pin.sym} 1800 -630 0 0 {name=l65 lab=fold_n}
+C {lab_pin.sym} 1800 -570 0 0 {name=l66 lab=vss}
 C {capa.sym} 2000 -600 0 0 {name=C3 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2000 -630 0 0 {name=l63 lab=mirror}
-C {lab_pin.sym} 2000 -570 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 2000 -630 0 0 {name=l67 lab=mirror}
+C {lab_pin.sym} 2000 -570 0 0 {name=l68 lab=vss}
 C {capa.sym} 2200 -600 0 0 {name=C4 value=5f lvs_ignore=open}
-C {lab_pin.sym} 2200 -630 0 0 {name=l65 lab=out}
-C {lab_pin.sym} 2200 -570 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 2200 -630 0 0 {name=l69 lab=out}
+C {lab_pin.sym} 2200 -570 0 0 {name=l70 lab=vss}
 C {capa.sym} 2400 -600 0 0 {name=C5 value=3f lvs_ignore=open}
-C {lab_pin.sym} 2400 -630 0 0 {name=l67 lab=tail}
-C {lab_pin.sym} 2400 -570 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 2400 -630 0 0 {name=l71 lab=tail}
+C {lab_pin.sym} 2400 -570 0 0 {name=l72 lab=vss}

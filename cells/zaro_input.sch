@@ -76,7 +76,7 @@ C {lab_pin.sym} 860 570 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l34 lab=steer_n}
 C {lab_pin.sym} 860 630 0 1 {name=l35 lab=tail_p}
 C {lab_pin.sym} 860 600 0 1 {name=l36 lab=vdd}
-T {k = 1.6 from measured gm against current} 800 650 0 0 0.2 0.2 {}
+T {k = 1.8, flattest unity-gain frequency at ss_cold and ff_hot} 800 650 0 0 0.2 0.2 {}
 
 T {p-side switch: p tail to n tail above vsw_p} 200 780 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 900 0 0 {name=M10 L=1 W=65 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 520 900 0 0 {name=l42 lab=steer_p}
 C {lab_pin.sym} 560 930 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 560 900 0 1 {name=l44 lab=vss}
 T {steering mirror input} 500 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 900 0 0 {name=M12 L=2 W=22 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 900 0 0 {name=M12 L=2 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 870 0 1 {name=l45 lab=tail_n}
 C {lab_pin.sym} 820 900 0 0 {name=l46 lab=steer_p}
 C {lab_pin.sym} 860 930 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 860 900 0 1 {name=l48 lab=vss}
-T {k = 2.2 from measured gm against current} 800 950 0 0 0.2 0.2 {}
+T {k = 1.8, flattest unity-gain frequency at ss_cold and ff_hot} 800 950 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1100 -120 0 0 0.3 0.3 {}
 C {capa.sym} 1140 0 0 0 {name=C1 value=20f lvs_ignore=open}

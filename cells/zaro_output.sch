@@ -22,13 +22,13 @@ C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vdd}
-T {L=0.5 for the VSG that the P cascodes need at ff_hot, wide to stay saturated 0.15 V from vdd} 200 50 0 0 0.2 0.2 {}
+T {L=1 for the VSG that the P stack needs at ff_hot, wide to stay saturated 0.15 V from vdd} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=0.25 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=on}
 C {lab_pin.sym} 560 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 560 0 0 1 {name=l8 lab=vss}
-T {minimum length, gm equal to M1} 500 50 0 0 0.2 0.2 {}
+T {L=0.25 against DIBL at high vds, wide to stay saturated at 0.15 V} 500 50 0 0 0.2 0.2 {}
 
 T {class-AB control between op and on} 200 130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 250 0 0 {name=M3 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -50,13 +50,13 @@ C {lab_pin.sym} 260 470 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 220 500 0 0 {name=l18 lab=stack_p}
 C {lab_pin.sym} 260 530 0 1 {name=l19 lab=stack_p}
 C {lab_pin.sym} 260 500 0 1 {name=l20 lab=vdd}
-T {M1 over 6.7, sets Iq} 200 550 0 0 0.2 0.2 {}
+T {M1 over 6.1, sets Iq} 200 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 500 0 0 {name=M6 L=0.5 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 470 0 1 {name=l21 lab=stack_p}
 C {lab_pin.sym} 520 500 0 0 {name=l22 lab=vcp}
 C {lab_pin.sym} 560 530 0 1 {name=l23 lab=vcp}
 C {lab_pin.sym} 560 500 0 1 {name=l24 lab=vdd}
-T {twice M3, since M3 carries about half the stack current} 500 550 0 0 0.2 0.2 {}
+T {density of M3 at Ib/2} 500 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 500 0 0 {name=M7 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 470 0 1 {name=l25 lab=vcp}
 C {lab_pin.sym} 820 500 0 0 {name=l26 lab=nbias}
@@ -70,13 +70,13 @@ C {lab_pin.sym} 260 720 0 1 {name=l29 lab=stack_n}
 C {lab_pin.sym} 220 750 0 0 {name=l30 lab=stack_n}
 C {lab_pin.sym} 260 780 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 260 750 0 1 {name=l32 lab=vss}
-T {M2 over 6.7} 200 800 0 0 0.2 0.2 {}
+T {M2 over 7.3} 200 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 750 0 0 {name=M9 L=0.5 W=11.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 720 0 1 {name=l33 lab=vcn}
 C {lab_pin.sym} 520 750 0 0 {name=l34 lab=vcn}
 C {lab_pin.sym} 560 780 0 1 {name=l35 lab=stack_n}
 C {lab_pin.sym} 560 750 0 1 {name=l36 lab=vss}
-T {twice M4, as for M6} 500 800 0 0 0.2 0.2 {}
+T {density of M4 at Ib/2} 500 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 750 0 0 {name=M10 L=2 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 720 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 820 750 0 0 {name=l38 lab=pbias}
@@ -110,15 +110,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1840 0 0 0 {name=C2d model=cap_mim_m3_1 W=16 L
 C {lab_pin.sym} 1840 -30 0 0 {name=l114 lab=out}
 C {lab_pin.sym} 1840 30 0 0 {name=l115 lab=on_z}
 T {sets the unity-gain frequency with the input Gm} 1100 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1140 180 0 0 {name=R1 W=1.41 L=8.8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1140 180 0 0 {name=R1 W=1.41 L=10.6 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 1140 150 0 0 {name=l301 lab=op_z}
 C {lab_pin.sym} 1140 210 0 0 {name=l302 lab=op}
 C {lab_pin.sym} 1120 180 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1540 180 0 0 {name=R2 W=1.41 L=8.8 model=res_high_po mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1540 180 0 0 {name=R2 W=1.41 L=10.6 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 1540 150 0 0 {name=l304 lab=on_z}
 C {lab_pin.sym} 1540 210 0 0 {name=l305 lab=on}
 C {lab_pin.sym} 1520 180 0 0 {name=l306 lab=vss}
-T {about 2 kohm, puts the Miller zero in the left half-plane near the output pole} 1100 240 0 0 0.2 0.2 {}
+T {about 2.4 kohm, puts the Miller zero in the left half-plane near the output pole} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 180 0 0 {name=C3a model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1340 150 0 0 {name=l321 lab=op_z}
 C {lab_pin.sym} 1340 210 0 0 {name=l322 lab=op}
@@ -133,19 +133,19 @@ C {lab_pin.sym} 260 970 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 220 1000 0 0 {name=l117 lab=rep_p}
 C {lab_pin.sym} 260 1030 0 1 {name=l118 lab=rep_p}
 C {lab_pin.sym} 260 1000 0 1 {name=l119 lab=vdd}
-T {copy of M5, VSG of M1 at Iq} 200 1050 0 0 0.2 0.2 {}
+T {copy of M5 at a lower current, op level less a little} 200 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1000 0 0 {name=M12 L=0.35 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 970 0 1 {name=l120 lab=rep_p}
 C {lab_pin.sym} 520 1000 0 0 {name=l121 lab=pcasc_sum}
 C {lab_pin.sym} 560 1030 0 1 {name=l122 lab=pcasc_sum}
 C {lab_pin.sym} 560 1000 0 1 {name=l123 lab=vdd}
-T {summing cascode at lower density} 500 1050 0 0 0.2 0.2 {}
+T {summing cascode at a sixth of its density, sets px1 0.15 V above op} 500 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1000 0 0 {name=M13 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l124 lab=pcasc_sum}
 C {lab_pin.sym} 820 1000 0 0 {name=l125 lab=nbias}
 C {lab_pin.sym} 860 1030 0 1 {name=l126 lab=vss}
 C {lab_pin.sym} 860 1000 0 1 {name=l127 lab=vss}
-T {copy of M7} 800 1050 0 0 0.2 0.2 {}
+T {a third of M7} 800 1050 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 1100 180 0 0 0.3 0.3 {}
 C {capa.sym} 1140 300 0 0 {name=C3 value=10f lvs_ignore=open}

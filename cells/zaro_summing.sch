@@ -28,7 +28,7 @@ C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=px1}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vdd}
-T {192 um2 for matching, up to 60 uA in 0.25 V} 200 50 0 0 0.2 0.2 {}
+T {576 um2 for matching, 0.16 V of saturation at 60 uA at ff_hot} 200 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=pg}
@@ -40,13 +40,13 @@ C {lab_pin.sym} 260 170 0 1 {name=l9 lab=px1}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=pcasc}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vdd}
-T {pcasc replica density, 10 uA per 10/0.5} 200 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.35 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide and short, fits between px1 and pg at ff_hot} 200 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.35 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 170 0 1 {name=l13 lab=px2}
 C {lab_pin.sym} 520 200 0 0 {name=l14 lab=bb}
 C {lab_pin.sym} 560 230 0 1 {name=l15 lab=op}
 C {lab_pin.sym} 560 200 0 1 {name=l16 lab=vdd}
-T {matches M3, gate from Boost B} 500 250 0 0 0.2 0.2 {}
+T {narrower than M3, so bb stays within Boost B's reach at ff_hot} 500 250 0 0 0.2 0.2 {}
 
 T {floating current source, a copy of the class-AB control} 200 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 450 0 0 {name=M5 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -93,7 +93,7 @@ C {sky130_fd_pr/res_high_po.sym} 240 1150 0 0 {name=R1 W=2.85 L=11.4 model=res_h
 C {lab_pin.sym} 240 1120 0 0 {name=l45 lab=degen1}
 C {lab_pin.sym} 240 1180 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 220 1150 0 0 {name=l47 lab=vss}
-T {1.7 kohm, about 50 mV at 30 uA} 300 1140 0 0 0.2 0.2 {}
+T {about 1.7 kohm, at a generator width} 300 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 1150 0 0 {name=R2 W=2.85 L=11.4 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 540 1120 0 0 {name=l48 lab=degen2}
 C {lab_pin.sym} 540 1180 0 0 {name=l49 lab=vss}
@@ -113,18 +113,18 @@ C {lab_pin.sym} 520 1370 0 0 {name=l206 lab=vfp}
 C {lab_pin.sym} 560 1400 0 1 {name=l207 lab=vfp}
 C {lab_pin.sym} 560 1370 0 1 {name=l208 lab=vdd}
 T {copy of M5} 500 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1370 0 0 {name=M13 L=2 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1370 0 0 {name=M13 L=2 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1340 0 1 {name=l209 lab=vfp}
 C {lab_pin.sym} 820 1370 0 0 {name=l210 lab=nbias}
 C {lab_pin.sym} 860 1400 0 1 {name=l211 lab=vss}
 C {lab_pin.sym} 860 1370 0 1 {name=l212 lab=vss}
-T {Iu} 800 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1620 0 0 {name=M14 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {1.2 Iu, sets Ib} 800 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1620 0 0 {name=M14 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 1590 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} 220 1620 0 0 {name=l214 lab=pbias}
 C {lab_pin.sym} 260 1650 0 1 {name=l215 lab=vfn}
 C {lab_pin.sym} 260 1620 0 1 {name=l216 lab=vdd}
-T {Iu} 200 1670 0 0 0.2 0.2 {}
+T {1.2 Iu, sets Ib} 200 1670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 1620 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 1590 0 1 {name=l217 lab=vfn}
 C {lab_pin.sym} 520 1620 0 0 {name=l218 lab=vfn}

@@ -15,8 +15,8 @@ layout::add_row [list \
     [layout::group nmos $pair] \
     [layout::group nmos [concat [layout::divide M1] [layout::divide M14]]]]
 
-# p current sources interdigitated with their diode M13, p cascodes and the
-# output follower
+# p current sources interdigitated with their diode M13, p cascodes, the
+# output follower and the compensation resistor M15
 set halves {}
 foreach name {M4 M13 M5} {lappend halves [layout::divide $name 2]}
 set sources {}
@@ -28,7 +28,7 @@ set cascodes [layout::with_dummies [layout::common_centroid M6 M7] vdd]
 layout::add_row [list \
     [layout::group pmos $sources] \
     [layout::group pmos $cascodes] \
-    [layout::group pmos [layout::divide M12]]]
+    [layout::group pmos [concat [layout::divide M12] [layout::divide M15]]]]
 
 set placement [layout::place_rows]
 layout::route $placement {{C6 2}}
