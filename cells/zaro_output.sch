@@ -133,13 +133,13 @@ C {lab_pin.sym} 260 970 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 220 1000 0 0 {name=l117 lab=rep_p}
 C {lab_pin.sym} 260 1030 0 1 {name=l118 lab=rep_p}
 C {lab_pin.sym} 260 1000 0 1 {name=l119 lab=vdd}
-T {copy of M5 at a lower current, op level less a little} 200 1050 0 0 0.2 0.2 {}
+T {copy of M5 at about a third of its density, a little above op} 200 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1000 0 0 {name=M12 L=0.35 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 970 0 1 {name=l120 lab=rep_p}
 C {lab_pin.sym} 520 1000 0 0 {name=l121 lab=pcasc_sum}
 C {lab_pin.sym} 560 1030 0 1 {name=l122 lab=pcasc_sum}
 C {lab_pin.sym} 560 1000 0 1 {name=l123 lab=vdd}
-T {summing cascode at a sixth of its density, sets px1 0.15 V above op} 500 1050 0 0 0.2 0.2 {}
+T {summing cascode at about a tenth of its density, sets px1 about 0.15 V above op} 500 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1000 0 0 {name=M13 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l124 lab=pcasc_sum}
 C {lab_pin.sym} 820 1000 0 0 {name=l125 lab=nbias}
