@@ -40,9 +40,10 @@ plots: netlists $(VENV)/ready
 	  $(RUN) python3 -m zaro.plot $$bench build/signoff/zaro.sim.$$bench/spec/$$bench/tt doc/plots/$${bench}_tt.png --vdd 1.8 || exit 1; \
 	done
 
-# Tests and the whole sign-off run
-test: netlists $(VENV)/ready
+# Tests and the whole sign-off run of the drawn core and of the buffer
+test: netlists layout $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
+	$(RUN) signoff run signoff/zaro_core.toml
 	$(RUN) signoff run $(CONFIG)
 
 # Each block's shortest bench at the crossings of the specification's ranges, on the

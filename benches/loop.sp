@@ -17,6 +17,8 @@ vprobe out junction 0
 vinject junction inn dc 0 ac 1
 iinject 0 junction dc 0 ac 0
 
+.save v(vdd) v(out) v(inn) i(vprobe) i(vinject)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -51,6 +53,11 @@ repeat 200
   let lim = imag(loop)
   let vcm = 0*lre + $level
   wrdata loop.dat vcm lre lim
+
+  * drop both AC plots, which otherwise fill the memory over the sweep
+  set current_plot = $curplot
+  destroy $voltage_plot
+  destroy $current_plot
   let index_next = $index + 1
   set index = $&index_next
   if $index > $steps

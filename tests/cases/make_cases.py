@@ -98,15 +98,21 @@ def tracked(level, held, elapsed):
     return level + (held - level) * math.exp(-elapsed / TRACK_TAU)
 
 
+def acquisition(start, level, held):
+    """The rows of one slot from its start to the last tracking sample."""
+    rows = [(start, level, held, 0), (start + 1e-9, level, held, 1.8)]
+    for elapsed in (9, 19, 29, 39):
+        rows.append((start + (elapsed + 1) * 1e-9, level, tracked(level, held, elapsed), 1.8))
+    return rows
+
+
 def function():
     """Eight 100 ns slots, each tracking for 39 ns with 5 ns from the last held value."""
     rows = [(0, 0, 0, 0), (100e-9, 0.9, 0, 0)]
     held = 0.0
     for slot, level in enumerate(LEVELS):
         start = 200e-9 + 100e-9 * slot
-        rows += [(start, level, held, 0), (start + 1e-9, level, held, 1.8)]
-        for elapsed in (9, 19, 29, 39):
-            rows.append((start + (elapsed + 1) * 1e-9, level, tracked(level, held, elapsed), 1.8))
+        rows += acquisition(start, level, held)
         held = rows[-1][2]
         rows += [(start + 41e-9, level, held, 0), (start + 90e-9, level, held, 0)]
     rows.append((1.1e-6, LEVELS[-1], held, 0))
@@ -123,9 +129,7 @@ def function_injection():
     held = 0.0
     for slot, level in enumerate(LEVELS):
         start = 200e-9 + 100e-9 * slot
-        rows += [(start, level, held, 0), (start + 1e-9, level, held, 1.8)]
-        for elapsed in (9, 19, 29, 39):
-            rows.append((start + (elapsed + 1) * 1e-9, level, tracked(level, held, elapsed), 1.8))
+        rows += acquisition(start, level, held)
         sampled = tracked(level, held, 40)
         held = sampled - 1e-3
         rows += [

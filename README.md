@@ -7,81 +7,124 @@ without trim, chopper or clock, because the offset is removed where it starts: t
 the summing stage see equal drain voltages at every common mode.
 
 ```
-                    nbias pbias pcasc ncasc_fixed vref_a vsw_p vsw_n        ncasc (servo, holds nx1 at vref_a)
-   zaro_bias  --------+-----+-----+-------+--------+-----+-----+--------------+
-                                                                             |
-   in ----> zaro_input -- n pair --> px1 px2 --> zaro_summing ------ op, on ------> zaro_output ---> out
-            n and p lvt   p pair --> nx1 nx2     mirrors P and N, cascodes,         class-AB control,  |
-            pairs, two                           floating current source           output pair,      |
-            tail switches                          ^ bb            ^ ba               Miller caps     |
-                                                   |               |                                  |
-                              zaro_boost_b (px2 follows px1)  zaro_boost_a (nx2 held at vref_a)      |
-   inn <----------------------------------------------------------------------------------------------+
+             nbias pbias pcasc pcasc_a ncasc_fixed vref_a vsw_p vsw_n        ncasc (servo, holds nx1 at vref_a)
+   zaro_bias  ---+-----+-----+-----+--------+--------+-----+-----+------------+
+                                                                           |
+   +------------------------------- zaro_core ---------------------------------------------+
+   | in --> zaro_input -- n pair --> px1 px2 --> zaro_summing ---- op, on ----> zaro_output --> out
+   |        n and p lvt   p pair --> nx1 nx2     mirrors P and N, cascodes,     class-AB, output   |
+   |        pairs, two                           floating source and its bias   pair, Miller caps, |
+   |        tail switches                          ^ bb          ^ ba           pcasc_sum replica  |
+   |                              zaro_boost_b (px2 follows px1)  zaro_boost_a (nx2 held at vref_a)|
+   +-----------------------------------------------------------------------------------------------+
+   inn <-------------------------------------------------------------------------------------- out
 ```
 
-The op amp is two-stage in the style of Hogervorst and Huijsing. Complementary
-nfet_01v8_lvt and pfet_01v8_lvt pairs fold into two wide-swing cascode mirrors. Two current
-switches move one pair's tail to the other pair near each rail, so the input Gm and the
-unity-gain frequency stay flat across common mode. Boost A holds the right NMOS cascode's
-source nx2 at vref_a, a slow servo in the bias generator holds the left one (nx1) at the same
-level, and Boost B makes px2 follow px1. A Monticelli class-AB stage drives the output, with
-Miller capacitors from the output to both output gates.
+The op amp is two-stage, after Hogervorst, Tero, Eschauzier and Huijsing ("A compact
+power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell
+libraries", IEEE Journal of Solid-State Circuits, 1994) and after the low-voltage op amp
+with a floating current source and gain-boost amplifiers in this project's references
+(sections II to V). Complementary nfet_01v8_lvt and pfet_01v8_lvt pairs fold into two
+wide-swing cascode mirrors. Two current switches move one pair's tail to the other pair
+near each rail, so the input Gm and the unity-gain frequency stay flat across common mode.
+Boost A holds the right NMOS cascode's source nx2 at vref_a, a slow servo in the bias
+generator holds the left one (nx1) at the same level, and Boost B makes px2 follow px1.
+The class-AB output follows Monticelli ("A quad CMOS single-supply op amp with
+rail-to-rail output swing", IEEE Journal of Solid-State Circuits, 1986), with Miller
+capacitors from the output to both output gates through nulling resistors. The P cascode
+level, pcasc_sum, is a replica of the output PMOS's source-gate voltage, so the P side keeps
+its headroom at ff_hot.
 
 ## Results
 
-All figures below are from the schematic netlists (every block as transistors, with junction
-areas and estimated wire loads, no layout yet), made by one `signoff run signoff/zaro.toml` at
-the three locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C, passives high) and ff_hot
-(1.95 V, 85 C, passives low). Worst value over every point and corner unless stated.
+Two runs, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C, passives
+high) and ff_hot (1.95 V, 85 C, passives low). Worst value over every point and corner.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| Systematic offset, Vcm 0.15 V to VDD-0.15 V | within +/-0.25 mV | -0.057 mV | ff_hot |
-| 3-sigma offset at 0.15 V, VDD/2, VDD-0.15 V | within +/-6 mV | -5.44, -4.94, -5.03 mV | ss_cold, 50 seeds |
-| DC open-loop gain at 0.2 V and VDD-0.2 V out | 90 dB or more | 91.7 dB | ff_hot, 1.75 V out |
-| Phase margin, unity gain into 4 pF | 55 deg or more | 57.9 deg | ff_hot |
-| Unity-gain frequency against mid-rail | within +/-20% | -16.7% | ff_hot |
-| 0.1% settling, 0.35 V to 1.35 V and back | 500 ns or less | 296 ns | ss_cold |
-| Quiescent current at 1.8 V, 27 C, tt | 600 uA or less | 351 uA | tt |
-| Sampled error, power-up and eight levels (main function) | 1 mV or less | 0.24 mV at tt, 0.37 mV at all corners | ss_cold |
-| Start-up after 1 us and 20 us supply ramps | 10 us or less | 0.31 us | ss_cold |
-| Boost A, Boost B and servo loop phase margins | 45 deg or more | 57.9, 57.4, 78.9 deg | ff_hot, tt, ff_hot |
-| Offset span (stretch) | 0.1 mV or less | 0.037 mV | tt |
-| Gain asymmetry between output halves (stretch) | 2 dB or less | 21.7 dB (not met) | ff_hot |
-| Model against transistors, 0.1% settling | within 15% | not built | |
+- Extracted: `signoff run signoff/zaro.toml`, the release run, with zaro_core simulated
+  from its extracted layout (capacitance only) and zaro_bias from its schematic.
+  signoff's own table marks these rows "on the schematic" because the bias generator is
+  not drawn; the run's `cells.spice` holds the extracted core.
+- Schematic: `signoff sim signoff/zaro.toml <every bench> --schematic`, the same netlists
+  before layout, with junction areas and estimated wire loads.
 
-Every binding row that has a bench is met on the schematic at all three corners. The
-Verilog-A model, the layouts and the planted faults are not built yet. They stand in
-`signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN, which is not a
-sign-off. The datasheet in `doc/datasheet.md`
-has the curves and the figures at each corner, and `doc/design_review.rst` the review table.
+| Row | Limit | Schematic | Extracted | Where (extracted) |
+|---|---|---|---|---|
+| Systematic offset, Vcm 0.15 V to VDD-0.15 V | within +/-0.25 mV | -0.165 mV | -0.200 mV | ff_hot |
+| 3-sigma offset at 0.15 V, VDD/2, VDD-0.15 V (300 seeds) | within +/-6 mV | 5.50, 4.53, 4.98 mV | 5.62, 4.32, 4.94 mV | ss_cold |
+| DC open-loop gain at 0.2 V and VDD-0.2 V out | 90 dB or more | 99.1 dB | 92.9 dB | ff_hot, 1.75 V out |
+| Phase margin, unity gain into 4 pF | 55 deg or more | 63.5 deg | 60.0 deg | ff_hot |
+| Unity-gain frequency against mid-rail | within +/-20% | -8.8 to +13.0% | -10.7 to +14.2% | ff_hot, ss_cold |
+| 0.1% settling, 0.35 V to 1.35 V and back | 500 ns or less | 360 ns | 422 ns | ss_cold |
+| Quiescent current at 1.8 V, 27 C, tt | 600 uA or less | 324 uA | 324 uA | tt |
+| Sampled error, power-up and eight levels (main function) | 1 mV or less | 0.60 mV at tt, 0.75 mV at all corners | 0.14 mV at tt, 0.32 mV at all corners | ff_hot |
+| Start-up after 1 us and 20 us supply ramps | 10 us or less | 0.60 us | 0.66 us | ss_cold |
+| Boost A, Boost B and servo loop phase margins | 45 deg or more | 61.9, 77.8, 78.9 deg | 60.6, 54.5, 78.8 deg | ss_cold, tt, ff_hot |
+| Saturation margin of the summing cascodes and the output pair (own row) | 0 mV or more | 1.5 mV | 17.5 mV | ff_hot |
+| Offset span (stretch) | 0.1 mV or less | 0.106 mV (not met) | 0.126 mV (not met) | ff_hot |
+| Gain asymmetry between output halves (stretch) | 2 dB or less | 11.3 dB (not met) | 11.1 dB (not met) | ff_hot |
+| Model against transistors, 0.1% settling | within 15% | not built | not built | |
+
+Every binding row that has a bench is met on the extracted core at all three corners. The
+drawn core (`signoff run signoff/zaro_core.toml`) has zero DRC errors in both decks, an LVS
+match, an area of 114,960 um2, and meets its own row (offset of the core alone at mid-rail,
+within 0.25 mV). The three planted faults are caught: the servo bypass fails the offset row,
+the Miller capacitors cut to a quarter fail the phase-margin row, and a via left out of the
+core's wiring fails LVS. The Verilog-A model and its row are not built yet, and the two
+stretch rows are missed, so the release run ends in SIGNOFF OPEN, which is not a sign-off.
+`signoff/pending` lists these items with their best figures.
+
+The datasheet in `doc/datasheet.md` has the curves and the figures at each corner,
+`doc/crossings.md` the results at the crossings of the specification's ranges, and
+`doc/design_review.rst` the review table.
 
 ## Set-up and use
 
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last
-line is the verdict, and only SIGNOFF PASS is signed off), ngspice, xschem, GNU make,
-Python 3.11 or later with venv, and the SKY130 kit under `PDK_ROOT` (default `/opt/pdk`).
-Python packages (numpy, matplotlib, pytest) are installed by the Makefile into `build/venv`.
+line is the verdict; only SIGNOFF PASS is signed off), ngspice, xschem, Magic, Netgen,
+KLayout, GNU make, Python 3.11 or later with venv, and the SKY130 kit under `PDK_ROOT`
+(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the
+Makefile into `build/venv`.
 
 Two commands do the whole set-up on a fresh clone:
 
 ```
 make function    # main job: netlists, power-up and eight samples at tt, plot in build/function_tt.png
-make test        # pytest of the measurement package, then signoff run on signoff/zaro.toml
+make test        # pytest, then signoff run on signoff/zaro_core.toml and on signoff/zaro.toml
 ```
 
-`.ci/run` installs the system packages and runs `make test`. `make plots` remakes the curves
-in `doc/plots/` and `make schematics` retypes the three leaves that are written from a
-device table.
+`make test` exits 0 when the runs end in SIGNOFF OPEN, because signoff itself exits 0 when
+everything that failed is listed in `signoff/pending`; the last line of each run is the
+verdict. `.ci/run` installs the system packages, prints `signoff/pending` and runs `make
+test`. A whole `make test` takes about 20 minutes on eight cores, most of it the loop bench
+and the faults on the extracted core.
+
+Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
+`spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
+corner with its deck, log and records (for example `build/signoff/zaro/spec/loop/ff_hot/`).
+The drawn core's DRC, LVS and extraction logs are under `build/signoff/zaro_core/`.
+
+To run one bench at one corner while designing:
+
+```
+make netlists layout
+signoff sim signoff/zaro.toml loop --corner ff_hot               # on the extracted core
+signoff sim signoff/zaro.toml loop --corner ff_hot --schematic   # on the schematic
+```
+
+Other targets: `make layout` draws the five leaves and the core into `build/layout/`, `make
+layout_plot` writes `doc/plots/zaro_core_layout.png`, `make plots` remakes the curves in
+`doc/plots/` at tt, `make crossings` runs each block's shortest bench at the crossings, and
+`make schematics` retypes the three leaves that are written from a device table.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | the six leaf cells as xschem schematics; `zaro_input`, `zaro_summing` and `zaro_output` are drawn by hand, `zaro_bias`, `zaro_boost_a` and `zaro_boost_b` are typed out by the script of the same name from its device table |
-| `spice/` | `zaro_opamp` (the leaves and the wire loads between them) and `zaro_buffer`, hand-written |
+| `spice/` | `zaro_core` (the five drawn leaves and the wires between them), `zaro_opamp` (bias generator, core and the wires between them) and `zaro_buffer`, hand-written |
+| `layout/` | Magic Tcl scripts that draw each leaf from the kit's device generators and place and wire them into `zaro_core`, with their shared procedures in `lib.tcl` |
 | `benches/` | one ngspice deck per bench, and the ADC sampling switch |
 | `zaro/` | measurement code that the benches call through `post`, and the plots |
-| `tests/` | pytest of the measurement code, inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the list of open items |
-| `doc/` | datasheet, design review, plots and design notes |
+| `tests/` | pytest of the measurement code, inputs in `tests/cases/` with their generator, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (`zaro`, `zaro_core`, `zaro_crossings`), the locked limits and the list of open items |
+| `doc/` | datasheet, design review, crossings, plots and design notes |
