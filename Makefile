@@ -46,7 +46,7 @@ test: netlists layout $(VENV)/ready
 	$(RUN) signoff run signoff/zaro_core.toml
 	$(RUN) signoff run $(CONFIG)
 
-# Each block's shortest bench at the crossings of the specification's ranges, on the
+# Each block's shortest bench at the crossings of the ranges in the Zaro specification, on the
 # extracted core. Outside CI; the results are recorded in doc/crossings.md.
 CROSSINGS := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
 CROSSING_BENCHES := startup offset cascode headroom gain loop

@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started (DR1 to
-DR10), again from a second reading (DR11 to DR13, and R2.1 to R2.3 for the layout
-section), and the first sized circuit had a review by reading (DR14 to DR17). The
-first circuit was then measured at a design review: operating points at the three
-corners and three common-mode levels, a 300-seed mismatch run and a sensitivity sweep
-(RC1 to RC7). The re-centred circuit changed the architecture, so its changes were
-read once more by a reviewer who saw only the specification, the plan and a list of
-the changes (R3.1 to R3.6).
+The design document Zaro architecture was reviewed against Zaro specification before
+design work started (DR1 to DR10), again from a second reading (DR11 to DR13, and R2.1
+to R2.3 for its layout section), and the first sized circuit had a review by reading
+(DR14 to DR17). The first circuit was then measured at a design review: operating
+points at the three corners and three common-mode levels, a 300-seed mismatch run and
+a sensitivity sweep (RC1 to RC7). The re-centred circuit changed the architecture, so
+its changes were read once more by a reviewer who saw only those two documents and a
+list of the changes (R3.1 to R3.6).
 
 Each row names the case that fails, how bad it is, what was done and what covers it
 now. Unless a row says otherwise, its figures come from the release run: ``signoff
@@ -84,7 +84,7 @@ netlists of commit 9374032.
      - serious
      - Partly fixed. The booster outputs are clamped short of the rails, and
        Ib now follows Iu (R3.4). The slew rate at ss_cold is 3.1 V/us
-       rising and 4.7 V/us falling, below the plan's 10 V/us, and settling
+       rising and 4.7 V/us falling, below the 10 V/us of Zaro architecture (section Budgets), and settling
        takes 422 ns there against 500 ns.
      - settle bench printing slew rates and the booster outputs (row settling)
    * - DR7
@@ -284,7 +284,7 @@ netlists of commit 9374032.
        n pair was not grown.
      - rows offset_3sigma_low, _mid and _high
    * - R3.4
-     - Ib of 9 to 21 uA breaks the plan's rule (Ib at least one pair's folded
+     - Ib of 9 to 21 uA breaks the rule of Zaro architecture, section Budgets (Ib at least one pair's folded
        current, or 10 V/us), and every large step saturates a booster.
      - serious
      - Ib raised to 1.2 Iu, which the headroom at ff_hot allows. The slew rate

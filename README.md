@@ -74,7 +74,7 @@ stretch rows are missed, so the release run ends in SIGNOFF OPEN, which is not a
 `signoff/pending` lists these items with their best figures.
 
 The datasheet in `doc/datasheet.md` has the curves and the figures at each corner,
-`doc/crossings.md` the results at the crossings of the specification's ranges, and
+`doc/crossings.md` the results at the crossings of the ranges in the Zaro specification, and
 `doc/design_review.rst` the review table.
 
 ## Set-up and use

@@ -2,7 +2,8 @@
 
 The three locked corners put slow devices with the cold end, the low supply and high
 passives, and fast devices with the hot end, the high supply and low passives. The
-crossings below take the other combinations that the specification's ranges allow. Each
+crossings below take the other combinations that the supply and temperature ranges of
+the Zaro specification allow. Each
 block's shortest bench ran once at each of them, on the extracted core with the schematic
 bias generator, by `make crossings` (configuration `signoff/zaro_crossings.toml`). These
 runs are outside CI.

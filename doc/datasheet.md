@@ -53,7 +53,7 @@ out, where the n pair carries the signal into px1 and px2. At ff_hot the offset 
 px2 about 1 mV from px1 there, which points at Boost B's loop gain, but the cause has not
 been traced further. The offset span stretch row is missed at ff_hot alone, where that
 offset of px2 moves with common mode. The slew rate at ss_cold stays below the 10 V/us of
-the plan's dynamic budget because the floating current source carries 1.2 Iu, which the
+the dynamic budget in Zaro architecture (section Budgets) because the floating current source carries 1.2 Iu, which the
 headroom at ff_hot allows, and settling still meets its row.
 
 ## Layout
