@@ -95,7 +95,7 @@ make test        # pytest, then signoff run on signoff/zaro_core.toml and on sig
 `make test` exits 0 when the runs end in SIGNOFF OPEN, because signoff itself exits 0 when
 everything that failed is listed in `signoff/pending`; the last line of each run is the
 verdict. `.ci/run` installs the system packages, prints `signoff/pending` and runs `make
-test`. A whole `make test` takes about 20 minutes on eight cores, most of it the loop bench
+test`. A whole `make test` took about 10 minutes on eight cores here, most of it the loop bench
 and the faults on the extracted core.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
