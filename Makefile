@@ -91,20 +91,20 @@ LAYOUTS := $(LAYOUT_SCRIPTS:layout/%.tcl=build/layout/%.mag)
 .PHONY: layout layout_plot
 layout: netlists $(LAYOUTS) build/layout/zaro_core.mag
 
-build/layout/%.mag: layout/%.tcl layout/lib.tcl build/lvs/%.spice
+define draw
 	@mkdir -p build/layout
-	$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
-	@if grep -q '^Error' build/layout/$*.log || [ ! -f $@ ]; then \
-	  tail -20 build/layout/$*.log; rm -f $@; echo "layout of $* failed, see build/layout/$*.log"; exit 1; \
+	$(MAGIC) $< </dev/null >$(@:.mag=.log) 2>&1 || { tail -20 $(@:.mag=.log); exit 1; }
+	@if grep -q '^Error' $(@:.mag=.log) || [ ! -f $@ ]; then \
+	  tail -20 $(@:.mag=.log); rm -f $@; echo "layout failed, see $(@:.mag=.log)"; exit 1; \
 	fi
+endef
+
+build/layout/%.mag: layout/%.tcl layout/lib.tcl build/lvs/%.spice
+	$(draw)
 
 # The core places the finished leaves as subcells, so it is drawn last.
 build/layout/zaro_core.mag: layout/zaro_core.tcl layout/lib.tcl build/lvs/zaro_core.spice $(LAYOUTS)
-	@mkdir -p build/layout
-	$(MAGIC) $< </dev/null >build/layout/zaro_core.log 2>&1 || { tail -20 build/layout/zaro_core.log; exit 1; }
-	@if grep -q '^Error' build/layout/zaro_core.log || [ ! -f $@ ]; then \
-	  tail -20 build/layout/zaro_core.log; rm -f $@; echo "layout of zaro_core failed, see build/layout/zaro_core.log"; exit 1; \
-	fi
+	$(draw)
 
 # Picture of the core layout, committed under doc/plots
 layout_plot: build/layout/zaro_core.mag

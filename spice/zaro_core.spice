@@ -9,7 +9,8 @@ xboost_b vdd vss px1 px2 bb_out nbias pbias pcasc ncasc_fixed zaro_boost_b
 xoutput vdd vss op on out vcp vcn nbias pbias pcasc_sum zaro_output
 
 * Estimated loads of the wires between the leaves and their runs inside the leaves,
-* from an extraction of the drawn core. The LVS netlist drops these lines, and the extracted core replaces them.
+* from an extraction of the drawn core. The LVS netlist drops these lines, and the
+* extracted core replaces them.
 cpx1 px1 vss 145f
 cpx2 px2 vss 125f
 cnx1 nx1 vss 45f

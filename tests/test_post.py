@@ -143,6 +143,17 @@ def test_cascode():
     assert values(figures, "ugf_servo_mhz") == pytest.approx([f / 1e6 for f, _ in expected], rel=1e-2)
 
 
+def window_errors(levels, tracked_ns, drop):
+    """Sampled errors, in mV, of windows that track with 5 ns from the last held value,
+    which then loses `drop` volts as the switch opens."""
+    held, errors = 0.0, []
+    for level in levels:
+        error = (held - level) * math.exp(-tracked_ns / 5)
+        errors.append(1000 * abs(error))
+        held = level + error - drop
+    return errors
+
+
 def test_function():
     figures = passes("function")
     assert names(figures) == ["level_v", "error_mv"] * 8
@@ -150,12 +161,7 @@ def test_function():
     assert values(figures, "level_v") == pytest.approx(levels)
 
     # each window tracks with 5 ns for 39 ns from the previous held value
-    held, errors = 0.0, []
-    for level in levels:
-        error = (held - level) * math.exp(-39 / 5)
-        errors.append(1000 * abs(error))
-        held = level + error
-    assert values(figures, "error_mv") == pytest.approx(errors, rel=1e-4)
+    assert values(figures, "error_mv") == pytest.approx(window_errors(levels, 39, 0), rel=1e-4)
 
 
 def test_offset_of_both_signs():
@@ -173,12 +179,7 @@ def test_function_with_slow_switch_edge():
     levels = [0.9, 0.15, 1.65, 0.4, 1.4, 0.65, 1.15, 1.0]
     assert values(figures, "level_v") == pytest.approx(levels)
 
-    held, errors = 0.0, []
-    for level in levels:
-        error = (held - level) * math.exp(-40 / 5)
-        errors.append(1000 * abs(error))
-        held = level + error - 1e-3
-    assert values(figures, "error_mv") == pytest.approx(errors, rel=1e-4)
+    assert values(figures, "error_mv") == pytest.approx(window_errors(levels, 40, 1e-3), rel=1e-4)
 
 
 # broken inputs
