@@ -11,13 +11,20 @@ CELLS := zaro_bias $(LEAVES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/zaro_core.spice
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice) build/lvs/zaro_core.spice
 
-.PHONY: all netlists schematics function test plots crossings clean
+.PHONY: all netlists schematics function test plots datasheet records crossings model clean
 
 VENV := build/venv
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
 FUNCTION_RUN := build/signoff/zaro.sim.function/spec/function/tt
 
-all: netlists
+all: netlists model
+
+# Verilog-A model, compiled for ngspice
+model: build/model/zaro.osdi
+
+build/model/zaro.osdi: model/zaro.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Python for the measurement package, its tests and the plots
 $(VENV)/ready: requirements.txt
@@ -32,16 +39,31 @@ function: netlists $(VENV)/ready
 	@echo "plot: build/function_tt.png"
 
 # Datasheet curves at the typical corner, committed under doc/plots
-PLOTTED := offset loop settle function
-plots: netlists $(VENV)/ready
+PLOTTED := offset loop settle function model
+plots: netlists layout model $(VENV)/ready
 	mkdir -p doc/plots
 	for bench in $(PLOTTED); do \
 	  $(RUN) signoff sim $(CONFIG) $$bench --corner tt >/dev/null && \
 	  $(RUN) python3 -m zaro.plot $$bench build/signoff/zaro.sim.$$bench/spec/$$bench/tt doc/plots/$${bench}_tt.png --vdd 1.8 || exit 1; \
 	done
 
+# Noise and supply rejection at the three corners, for the datasheet. No row uses them, so
+# the sign-off run leaves them out.
+DATASHEET_RUN := build/signoff/datasheet
+datasheet: netlists layout $(VENV)/ready
+	@mkdir -p build/signoff
+	$(RUN) signoff sim $(CONFIG) noise psrr --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUN) \
+	  > $(DATASHEET_RUN).log || { cat $(DATASHEET_RUN).log; exit 1; }
+	cat $(DATASHEET_RUN).log
+
+# Records too long for CI, on the model fitted at each corner; written to doc/model_records.md
+RECORD_CORNERS := tt,ss_cold,ff_hot
+records: netlists layout model $(VENV)/ready
+	$(RUN) signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --out build/records/fit
+	$(RUN) python3 -m zaro.records build/records/fit/spec/model build/records doc/model_records.md
+
 # Tests and the whole sign-off run of the drawn core and of the buffer
-test: netlists layout $(VENV)/ready
+test: netlists layout model $(VENV)/ready
 	$(RUN) python3 -m pytest -q tests
 	$(RUN) signoff run signoff/zaro_core.toml
 	$(RUN) signoff run $(CONFIG)

@@ -85,8 +85,12 @@ netlists of commit 9374032.
      - Partly fixed. The booster outputs are clamped short of the rails, and
        Ib now follows Iu (R3.4). The slew rate at ss_cold is 3.1 V/us
        rising and 4.7 V/us falling, below the 10 V/us of Zaro architecture (section Budgets), and settling
-       takes 422 ns there against 500 ns.
-     - settle bench printing slew rates and the booster outputs (row settling)
+       takes 422 ns there against 500 ns. The model has a slew table for each
+       direction against the level of inn, which follows the pair that carries
+       the slew, and a recovery term for the boosters' return from their rails.
+       Its settling is within 9.2% of the transistors at every corner.
+     - settle bench printing slew rates and the booster outputs (row settling),
+       and the model bench (row model_agreement)
    * - DR7
      - Kind models runs no DRC or LVS, so a drawn block would never be judged
        and the layout fault would have nothing to fail.
@@ -102,23 +106,29 @@ netlists of commit 9374032.
      - serious
      - t_ready is measured from the end of the ramp to the last time the error
        exceeds 1 mV, and is 0 when it never does after the ramp. Ramps of 1 us
-       and 20 us. The worst is 0.66 us at ss_cold.
+       and 20 us. The worst is 0.66 us at ss_cold. The model's settling error
+       is printed as the magnitude of the worse edge.
      - startup bench at every corner (row startup), and the pytest cases of
        ``zaro.measure.ready_time``, including an output already in band at the
-       ramp's end
+       ramp's end, and of ``zaro.fit.settle_error_pct``, with a faster model
+       (row model_agreement)
    * - DR9
      - Halving the Miller capacitance may leave 59 degrees of phase margin, so
        the planted fault would not be caught.
      - minor
      - The planted fault cuts every Miller unit to 8 x 8 um, a quarter, and
-       redraws the core. It fails the phase-margin row (the fault run of
-       ``signoff run signoff/zaro.toml``).
-     - the faults check of ``signoff/zaro.toml``
+       redraws the core. It fails the phase-margin row (36.5 degrees at
+       ss_cold), and a second entry of the same patch fails the phase margin of
+       the model fitted to it (39.5 degrees at ff_hot, against 55), so one
+       circuit fault moves a figure of the model.
+     - the faults check of ``signoff/zaro.toml`` (miller_quarter and
+       miller_quarter_model)
    * - DR10
      - A 100 us ramp takes about 9 minutes a corner, against a 30-minute CI.
      - minor
      - The slow ramp is 20 us, and longer sweeps are make targets (``make
-       crossings``, ``make plots``).
+       crossings``, ``make plots``). The long records of the model (a ramp
+       sampled 1,024 times, settling against step size) are ``make records``.
      - wall time of ``.ci/run``
    * - DR11
      - Leaves drawn and checked one by one leave the wires between them in no

@@ -1,9 +1,10 @@
 import struct
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from zaro import plot
+from zaro import plot, wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -28,3 +29,21 @@ def test_plot_function_needs_supply(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert plot.main(["function", str(CASES), str(tmp_path / "function.png")]) == 1
     assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+def test_plot_model_against_transistors(tmp_path):
+    time = np.arange(0, 3e-6, 1e-9)
+    vin = np.where((time >= 1e-6) & (time < 2e-6), 1.35, 0.35)
+    for name, lag in (("step_transistors", 20e-9), ("step_model", 22e-9)):
+        vout = vin.copy()
+        for index in range(1, len(time)):
+            vout[index] = vout[index - 1] + (vin[index] - vout[index - 1]) * (1 - np.exp(-1e-9 / lag))
+        wrdata.write(tmp_path / f"{name}.dat", ["time", "vin", "vout"], [(time, vin, vout)])
+    output = tmp_path / "model.png"
+    assert plot.main(["model", str(tmp_path), str(output), "--vdd", "1.8"]) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_model_needs_both_records(tmp_path, capsys):
+    assert plot.main(["model", str(tmp_path), str(tmp_path / "model.png"), "--vdd", "1.8"]) == 1
+    assert "step_transistors.dat" in capsys.readouterr().err

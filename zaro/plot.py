@@ -66,11 +66,40 @@ def plot_settle(folder, vdd, figure):
     axes.set_title("Step response")
 
 
+def plot_model(folder, vdd, figure):
+    transistors = wrdata.read_one(
+        folder / "step_transistors.dat", scale="time", columns=("vin", "vout"))
+    model = wrdata.read_one(folder / "step_model.dat", scale="time", columns=("vin", "vout"))
+    steps = measure.steps(transistors.scale, transistors["vin"], transistors["vout"])
+    if len(steps) != 2:
+        raise measure.MeasureError(f"{folder}: expected one rising and one falling step")
+
+    # each edge from 50 ns before it to 400 ns after, both on one scale
+    edges = [1e-6, 2e-6]
+    panels = figure.subplots(1, 2, sharey=True)
+    for axes, edge, title in zip(panels, edges, ("rising step", "falling step")):
+        for block, style, label in (
+            (transistors, "-", "transistors (extracted core)"),
+            (model, "--", "Verilog-A model"),
+        ):
+            keep = (block.scale >= edge - 50e-9) & (block.scale <= edge + 400e-9)
+            axes.plot((block.scale[keep] - edge) * 1e9, block["vout"][keep], style, label=label)
+        keep = (transistors.scale >= edge - 50e-9) & (transistors.scale <= edge + 400e-9)
+        axes.plot((transistors.scale[keep] - edge) * 1e9, transistors["vin"][keep], color="grey",
+                  linewidth=0.8, label="vin")
+        axes.set_xlabel("time from the input edge (ns)")
+        axes.set_title(title)
+    panels[0].set_ylabel("voltage (V)")
+    panels[1].legend(loc="upper right")
+    figure.suptitle("Step response into the sampling capacitor, model against transistors")
+
+
 KINDS = {
     "function": plot_function,
     "offset": plot_offset,
     "loop": plot_loop,
     "settle": plot_settle,
+    "model": plot_model,
 }
 
 

@@ -186,13 +186,21 @@ def supply(environ):
 def collect(bench, environ):
     if bench not in BENCHES:
         raise SetupError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
-    results = BENCHES[bench](run_folder(environ), supply(environ))
-    if not results:
+    return checked(BENCHES[bench](run_folder(environ), supply(environ)))
+
+
+def checked(figures):
+    if not figures:
         raise MeasureError("no figures")
-    for name, value in results:
+    for name, value in figures:
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not a finite number")
-    return results
+    return figures
+
+
+def report(figures, out):
+    for name, value in figures:
+        print(f"{name} = {float(value):.6g}", file=out)
 
 
 def main(argv=None, environ=None, out=None, err=None):
@@ -212,8 +220,7 @@ def main(argv=None, environ=None, out=None, err=None):
     except (SetupError, DataError, MeasureError) as error:
         print(f"zaro.post {bench}: {error}", file=err)
         return 1
-    for name, value in results:
-        print(f"{name} = {float(value):.6g}", file=out)
+    report(results, out)
     return 0
 
 

@@ -1,0 +1,323 @@
+import math
+
+import numpy as np
+import pytest
+
+from zaro import fit
+from zaro.fit import FitError
+from zaro.measure import Step
+
+
+def two_poles(frequency, a0, fp1, fp2, fz=math.inf):
+    s = 1j * frequency
+    return a0 * (1 + s / fz) / ((1 + s / fp1) * (1 + s / fp2))
+
+
+def loop_record(a0=3e4, fp1=300.0, fp2=40e6, fz=math.inf, start=1.0):
+    frequency = np.logspace(math.log10(start), 9, 10 * int(round(9 - math.log10(start))) + 1)
+    gain = two_poles(frequency, a0, fp1, fp2, fz)
+    return frequency, gain.real, gain.imag
+
+
+def dense_margin(a0, fp1, fp2, fz):
+    """Crossover on a dense grid, independent of the bisection in fit.margin."""
+    frequency = np.logspace(5, 10, 500001)
+    gain = two_poles(frequency, a0, fp1, fp2, fz)
+    index = np.flatnonzero(np.abs(gain) < 1)[0]
+    return frequency[index], 180 + math.degrees(np.angle(gain[index]))
+
+
+# open loop
+
+@pytest.mark.parametrize("fz", [math.inf, 60e6, -60e6])
+def test_open_loop_recovers_poles_and_zero(fz):
+    result = fit.open_loop(*loop_record(fp2=25e6, fz=fz), floor=0.05)
+    assert result.a0 == pytest.approx(3e4, rel=1e-3)
+    assert result.fp1 == pytest.approx(300.0, rel=1e-3)
+    assert result.fp2 == pytest.approx(25e6, rel=1e-2)
+    if math.isfinite(fz):
+        assert result.fz == pytest.approx(fz, rel=2e-2)
+    else:
+        assert abs(result.fz) > 1e10
+    assert result.residual < 1e-3
+
+
+def test_open_loop_keeps_the_sign_of_the_zero():
+    left = fit.open_loop(*loop_record(fz=60e6))
+    right = fit.open_loop(*loop_record(fz=-60e6))
+    assert fit.margin(left)[1] > fit.margin(right)[1] + 10
+    assert left.fz > 0 > right.fz
+
+
+def test_open_loop_rejects_a_record_above_the_dominant_pole():
+    with pytest.raises(FitError, match="below the dominant pole"):
+        fit.open_loop(*loop_record(start=1e3))
+
+
+def test_open_loop_rejects_an_inverted_probe():
+    frequency, real, imaginary = loop_record()
+    with pytest.raises(FitError, match="sign of the loop probe"):
+        fit.open_loop(frequency, -real, -imaginary)
+
+
+def test_open_loop_rejects_a_loop_that_stays_high():
+    frequency, real, imaginary = loop_record()
+    keep = frequency <= 1e5
+    with pytest.raises(FitError):
+        fit.open_loop(frequency[keep], real[keep], imaginary[keep])
+
+
+def test_open_loop_rejects_a_garbled_record():
+    frequency, real, imaginary = loop_record()
+    real[40] = np.nan
+    with pytest.raises(FitError, match="NaN"):
+        fit.open_loop(frequency, real, imaginary)
+    with pytest.raises(FitError):
+        fit.open_loop(frequency[:5], real[:5], imaginary[:5])
+
+
+# phase margin of the fitted loop
+
+@pytest.mark.parametrize("fz", [math.inf, 50e6, -50e6])
+def test_margin_matches_a_dense_search(fz):
+    loop = fit.OpenLoop(a0=1e4, fp1=1e3, fp2=2e7, fz=fz, residual=0)
+    unity, margin = fit.margin(loop)
+    dense_unity, dense_margin_deg = dense_margin(1e4, 1e3, 2e7, fz)
+    assert unity == pytest.approx(dense_unity, rel=1e-4)
+    assert margin == pytest.approx(dense_margin_deg, abs=0.01)
+
+
+def test_margin_of_two_poles_by_hand():
+    # gain-bandwidth 10 MHz, second pole at 10 MHz: crossover at 7.86 MHz, margin 51.8 degrees
+    loop = fit.OpenLoop(a0=1e5, fp1=100.0, fp2=1e7, fz=math.inf, residual=0)
+    unity, margin = fit.margin(loop)
+    assert unity == pytest.approx(7.862e6, rel=1e-3)
+    assert margin == pytest.approx(51.83, abs=0.05)
+
+
+def test_margin_falls_when_the_dominant_pole_rises():
+    nominal = fit.margin(fit.OpenLoop(1e4, 1e3, 2e7, math.inf, 0))[1]
+    faster = fit.margin(fit.OpenLoop(1e4, 4e3, 2e7, math.inf, 0))[1]
+    assert faster < nominal - 20
+
+
+# offset table and swing
+
+def dc_sweep(vdd=1.8):
+    vin = np.round(np.arange(0, vdd + 0.0125, 0.025), 6)
+    error = 1e-4 * (vin - vdd / 2) + 2e-5
+    return vin, vin + error
+
+
+def test_offset_table_adds_back_the_gain_error():
+    vin, vout = dc_sweep()
+    low, high, table = fit.offset_table(vin, vout, 1.8, a0=1e4)
+    assert (low, high) == pytest.approx((0.15, 1.65))
+    levels = fit.grid(0.15, 1.65, fit.OFFSET_POINTS)
+    expected = 1e-4 * (levels - 0.9) + 2e-5
+    expected = expected + (levels + expected - 0.9) / 1e4
+    assert table == pytest.approx(expected, abs=1e-9)
+    assert len(table) == fit.OFFSET_POINTS
+
+
+def test_offset_table_needs_the_whole_range():
+    vin, vout = dc_sweep()
+    keep = vin <= 1.5
+    with pytest.raises(FitError, match="not 0.15 to 1.65"):
+        fit.offset_table(vin[keep], vout[keep], 1.8, 1e4)
+    with pytest.raises(FitError, match="not increasing"):
+        fit.offset_table(vin[::-1], vout[::-1], 1.8, 1e4)
+
+
+def test_swing_from_both_rails():
+    vin = np.linspace(0, 1.8, 73)
+    vout = np.clip(vin, 0.012, 1.77)
+    low, high = fit.swing(vin, vout, 1.8)
+    assert low == pytest.approx(0.012)
+    assert high == pytest.approx(0.03)
+
+
+def test_swing_needs_a_rail_to_rail_sweep():
+    vin = np.linspace(0.15, 1.65, 61)
+    with pytest.raises(FitError, match="not 0 to 1.8"):
+        fit.swing(vin, vin, 1.8)
+    vin = np.linspace(0, 1.8, 73)
+    with pytest.raises(FitError, match="inside the rails"):
+        fit.swing(vin, vin + 0.1, 1.8)
+
+
+# slew table
+
+def ramp_record():
+    """Rising 0.2 V to 1.6 V at 8 V/us below 0.9 V and 4 V/us above, then falling at 6 V/us."""
+    time = np.arange(0, 1.2e-6, 1e-10)
+    rise_low, rise_high, fall = 8e6, 4e6, 6e6
+    t_mid = 0.7 / rise_low
+    t_top = t_mid + 0.7 / rise_high
+    t_fall = 6e-7
+    vout = np.where(
+        time < t_mid, 0.2 + rise_low * time,
+        np.where(time < t_top, 0.9 + rise_high * (time - t_mid), 1.6),
+    )
+    falling = time >= t_fall
+    vout[falling] = np.maximum(1.6 - fall * (time[falling] - t_fall), 0.2)
+    vin = np.where(time < t_fall, 1.6, 0.2)
+    return time, vin, vout
+
+
+def test_slew_table_reads_each_direction_at_each_level():
+    levels = [0.5, 0.7, 1.1, 1.3, 1.5]
+    rise, fall = fit.slew_table(*ramp_record(), levels)
+    assert rise == pytest.approx([8e6, 8e6, 4e6, 4e6, 4e6], rel=1e-3)
+    assert fall == pytest.approx([6e6] * 5, rel=1e-3)
+
+
+def test_slew_table_holds_the_nearest_level_outside_the_edge():
+    # 1.5 V is within the 0.2 V overdrive of the rising edge's end, 0.5 V within the
+    # first 30 % of it, and 0.1 V below both edges
+    rise, fall = fit.slew_table(*ramp_record(), [0.1, 0.5, 0.7, 0.8, 1.3, 1.5])
+    assert rise == pytest.approx([8e6, 8e6, 8e6, 8e6, 4e6, 4e6], rel=1e-3)
+    assert fall[0] == pytest.approx(fall[1])
+
+
+def test_slew_table_skips_the_fast_start_of_an_edge():
+    # 30 V/us over the first 0.25 V of the rising edge, then 8 V/us up to 1.6 V
+    time, vin, _ = ramp_record()
+    jump = 0.25 / 30e6
+    vout = np.where(time < jump, 0.2 + 30e6 * time, np.minimum(0.45 + 8e6 * (time - jump), 1.6))
+    falling = time >= 6e-7
+    vout[falling] = np.maximum(1.6 - 6e6 * (time[falling] - 6e-7), 0.2)
+    rise, _ = fit.slew_table(time, vin, vout, [0.3, 0.7, 0.8])
+    assert rise == pytest.approx([8e6, 8e6, 8e6], rel=1e-3)
+
+
+def test_slew_table_needs_two_levels_on_each_edge():
+    time, vin, vout = ramp_record()
+    with pytest.raises(FitError, match="rising edge"):
+        fit.slew_table(time, vin, vout, [1.7, 1.75])
+    with pytest.raises(FitError, match="NaN"):
+        fit.slew_table(time, vin, vout * np.nan, [0.5, 1.0])
+
+
+# agreement
+
+@pytest.mark.parametrize("model", [(220e-9, 240e-9), (200e-9, 275e-9)])
+def test_settle_error_takes_the_worse_step(model):
+    reference = [Step(True, 200e-9, 6e6), Step(False, 250e-9, 7e6)]
+    steps = [Step(True, model[0], 6e6), Step(False, model[1], 7e6)]
+    assert fit.settle_error_pct(reference, steps) == pytest.approx(10.0)
+
+
+def test_settle_error_is_a_magnitude():
+    reference = [Step(True, 200e-9, 6e6), Step(False, 250e-9, 7e6)]
+    faster = [Step(True, 170e-9, 6e6), Step(False, 250e-9, 7e6)]
+    assert fit.settle_error_pct(reference, faster) == pytest.approx(15.0)
+
+
+def test_settle_error_needs_matching_steps():
+    reference = [Step(True, 200e-9, 6e6), Step(False, 250e-9, 7e6)]
+    with pytest.raises(FitError, match="2 transistor steps against 1"):
+        fit.settle_error_pct(reference, reference[:1])
+    with pytest.raises(FitError, match="direction"):
+        fit.settle_error_pct(reference, reference[::-1])
+    with pytest.raises(FitError):
+        fit.settle_error_pct([], [])
+
+
+# settling curves and candidate choice
+
+def exponential_steps(tau_rise=20e-9, tau_fall=30e-9, overshoot=0.0):
+    """0.35 V to 1.35 V at 1 us and back at 2 us, first-order edges, on a 0.1 ns grid."""
+    time = np.arange(0, 3e-6, 1e-10)
+    vin = np.where((time >= 1e-6) & (time < 2e-6), 1.35, 0.35)
+    vout = np.full_like(time, 0.35)
+    rise = (time >= 1e-6) & (time < 2e-6)
+    elapsed = time[rise] - 1e-6
+    vout[rise] = 1.35 - np.exp(-elapsed / tau_rise) * (1 - overshoot * elapsed / tau_rise)
+    fall = time >= 2e-6
+    vout[fall] = 0.35 + np.exp(-(time[fall] - 2e-6) / tau_fall)
+    return time, vin, vout
+
+
+def test_settle_curve_of_first_order_edges():
+    time, vin, vout = exponential_steps()
+    curves = fit.settle_curve(time, vin, vout, bands=(0.1, 0.001))
+    assert [rising for rising, _ in curves] == [True, False]
+    rise, fall = curves[0][1], curves[1][1]
+    # the input's middle crossing falls half a sample before its edge
+    assert rise == pytest.approx([20e-9 * math.log(10), 20e-9 * math.log(1000)], abs=0.15e-9)
+    assert fall == pytest.approx([30e-9 * math.log(10), 30e-9 * math.log(1000)], abs=0.15e-9)
+
+
+def test_settle_curve_counts_an_overshoot_until_it_is_over():
+    time, vin, vout = exponential_steps(overshoot=2.0)
+    plain = fit.settle_curve(time, vin, exponential_steps()[2], bands=(0.05,))[0][1][0]
+    ringing = fit.settle_curve(time, vin, vout, bands=(0.05,))[0][1][0]
+    assert ringing > plain + 20e-9
+
+
+def test_settle_curve_needs_a_step_and_a_settled_output():
+    time, vin, vout = exponential_steps()
+    with pytest.raises(FitError, match="does not step"):
+        fit.settle_curve(time, np.full_like(vin, 0.35), vout)
+    with pytest.raises(FitError, match="does not move"):
+        fit.settle_curve(time, vin, np.full_like(vout, 0.35))
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 40e-9), (40e-9, 20e-9)])
+def test_settle_scores_are_relative_and_per_edge(taus):
+    time, vin, reference = exponential_steps(*taus)
+    _, _, slower = exponential_steps(taus[0] * 1.5, taus[1])
+    scores = fit.settle_scores(time, vin, reference, slower)
+    assert [rising for rising, _ in scores] == [True, False]
+    # every band's time is 1.5 times longer
+    assert scores[0][1] == pytest.approx(0.5, abs=0.01)
+    assert scores[1][1] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_onset_scores_measure_the_slewing_part_only():
+    time, vin, reference = exponential_steps()
+    shifted = reference.copy()
+    late = (time >= 1.4e-6) & (time < 2e-6)
+    shifted[late] += 0.5e-3
+    scores = fit.onset_scores(time, vin, reference, shifted)
+    assert scores[0][1] == pytest.approx(0.0, abs=1e-9)
+    _, _, slower = exponential_steps(tau_rise=40e-9)
+    assert fit.onset_scores(time, vin, reference, slower)[0][1] > 0.05
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_per_edge_takes_each_edge_apart(order):
+    scores = [
+        [(True, 0.3), (False, 0.1)],
+        [(True, 0.1), (False, 0.4)],
+        [(True, 0.2), (False, 0.2)],
+    ][::order]
+    rise, fall = fit.best_per_edge(scores, [True, False])
+    assert scores[rise][0][1] == 0.1
+    assert scores[fall][1][1] == 0.1
+
+
+def test_best_per_edge_takes_the_first_of_equals():
+    scores = [[(True, 0.2)], [(True, 0.2)], [(True, 0.3)]]
+    assert fit.best_per_edge(scores, [True]) == [0]
+
+
+def test_best_per_edge_rejects_garbled_scores():
+    with pytest.raises(FitError, match="no candidates"):
+        fit.best_per_edge([], [True])
+    with pytest.raises(FitError, match="wrong way"):
+        fit.best_per_edge([[(False, 0.1)]], [True])
+    with pytest.raises(FitError, match="edges, expected"):
+        fit.best_per_edge([[(True, 0.1)]], [True, False])
+    with pytest.raises(FitError, match="finite"):
+        fit.best_per_edge([[(True, math.nan)]], [True])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_total_sums_the_edges(order):
+    scores = [[(True, 0.1), (False, 0.5)], [(True, 0.3), (False, 0.2)]][::order]
+    best = fit.best_total(scores)
+    assert sum(score for _, score in scores[best]) == pytest.approx(0.5)
+    with pytest.raises(FitError):
+        fit.best_total([])

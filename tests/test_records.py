@@ -1,0 +1,59 @@
+import numpy as np
+import pytest
+
+from zaro import records, wrdata
+from zaro.fit import FitError
+from zaro.measure import MeasureError
+
+
+def test_corner_supply_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_cold\n.temp -20\n.param vdd=1.65\n")
+    assert records.corner_supply(header) == 1.65
+    header.write_text("* ss_cold\n.temp -20\n")
+    with pytest.raises(FitError, match="no '.param vdd='"):
+        records.corner_supply(header)
+
+
+def test_model_top_needs_a_fitted_card(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    with pytest.raises(FitError, match="zaro_fit.mod is missing"):
+        records.model_top(tmp_path)
+
+
+def ramp_record(path, vdd=1.8, windows=records.SAMPLES, error=0.2e-3):
+    """Windows of 700 ns, phi high from 100 ns to 698 ns, the capacitor `error` above vin."""
+    time = np.arange(0, windows * records.PERIOD, 10e-9)
+    phase = np.mod(time, records.PERIOD)
+    phi = np.where((phase >= 100e-9) & (phase < 690e-9), vdd, 0.0)
+    vin = np.linspace(0.15, vdd - 0.15, len(time))
+    vcap = np.where(phi > 0, vin + error, vdd / 2)
+    wrdata.write(path, ["time", "vin", "vcap", "phi"], [(time, vin, vcap, phi)])
+
+
+def test_sampled_errors_at_the_end_of_every_window(tmp_path):
+    path = tmp_path / "ramp.dat"
+    ramp_record(path, error=-0.3e-3)
+    vin, error = records.sampled_errors(path, 1.8)
+    assert len(error) == records.SAMPLES
+    assert error == pytest.approx(np.full(records.SAMPLES, -0.3e-3), abs=1e-9)
+    assert vin[0] < vin[-1]
+
+
+def test_sampled_errors_need_every_window(tmp_path):
+    path = tmp_path / "ramp.dat"
+    ramp_record(path, windows=100)
+    with pytest.raises(MeasureError, match="100 sampling windows"):
+        records.sampled_errors(path, 1.8)
+
+
+def test_page_lists_every_corner_and_size():
+    steps = [(size, 100e-9, 120e-9) for size in records.STEP_SIZES]
+    results = {
+        "tt": {"ramp": (np.array([0.2, 1.0]), np.array([0.1e-3, -0.4e-3])), "steps": steps},
+        "ss_cold": {"ramp": (np.array([0.2, 1.0]), np.array([0.5e-3, 0.0])), "steps": steps},
+    }
+    text = records.page(results, "make records")
+    assert "| tt | 2 | -0.400 | 0.292 | 1.000 |" in text
+    assert "| ss_cold | 2 | 0.500 | 0.354 | 0.200 |" in text
+    assert "| 1.5 | 100 / 120 | 100 / 120 |" in text

@@ -1,0 +1,378 @@
+"""Model bench: python3 -m zaro.model, a command bench of signoff at one corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from zaro import fit, measure, wrdata
+from zaro.fit import FitError
+from zaro.measure import MeasureError
+from zaro.post import SetupError, checked, report, run_folder, supply
+from zaro.wrdata import DataError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "zaro.osdi"
+NO_ZERO = 1e15
+ROOM_A, ROOM_B = 0.35, 0.6
+ERROR_LINE = re.compile(r"^\s*error\b|\berror:|\bfatal error\b|timestep too small", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    """An ngspice run of the model bench failed."""
+
+
+# decks
+
+def transistor_top(environ):
+    header, netlist = environ.get("SIGNOFF_HEADER"), environ.get("SIGNOFF_NETLIST")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not value or not Path(value).is_file():
+            raise SetupError(f"{name} '{value}' is not a file")
+    return (
+        f".include {header}\n"
+        f".include {netlist}\n"
+        f".include {ROOT / 'spice' / 'zaro_opamp.spice'}\n"
+        f".include {ROOT / 'spice' / 'zaro_buffer.spice'}\n"
+        f".include {ROOT / 'benches' / 'sampler.spice'}\n"
+    )
+
+
+def sampler_load(vdd):
+    return (
+        "xsample vdd 0 out top phi phib adc_sampler\n"
+        f"vphi phi 0 {vdd}\n"
+        "vphib phib 0 0\n"
+    )
+
+
+def control(body, osdi=False):
+    lines = [".control"]
+    if osdi:
+        lines.append(f"pre_osdi {OSDI}")
+    lines += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", body.strip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dc_deck(top, vdd):
+    """Unity-gain sweeps: the offset table's common-mode points, then both rails.
+
+    Every point of a sweep needs gmin stepping here, so the sweep holds only the
+    points that the model uses.
+    """
+    low, high = fit.OFFSET_RANGE[0], vdd - fit.OFFSET_RANGE[1]
+    step = (high - low) / (fit.OFFSET_POINTS - 1)
+    return (
+        "Zaro model bench, unity-gain DC sweep\n" + top
+        + f"vsupply vdd 0 {vdd}\n"
+        "vin source 0 0\n"
+        "rsource source in 1k\n"
+        "xdut vdd 0 in out zaro_buffer\n" + sampler_load(vdd)
+        + control(
+            f"dc vin {low:.6g} {high + step / 2:.6g} {step:.6g}\n"
+            "let vin = v(in)\n"
+            "let vout = v(out)\n"
+            "let isupply = -i(vsupply)\n"
+            "let iin = -i(vin)\n"
+            "wrdata dc.dat vin vout isupply iin\n"
+            f"dc vin 0 {vdd:.6g} {vdd:.6g}\n"
+            "let vin = v(in)\n"
+            "let vout = v(out)\n"
+            "wrdata swing.dat vin vout"
+        )
+    )
+
+
+def loop_deck(top, vdd):
+    """Loop gain at mid-rail, opened by a voltage and a current injection, and the input admittance."""
+    return (
+        "Zaro model bench, loop gain and input admittance at mid-rail\n" + top
+        + f"vsupply vdd 0 {vdd}\n"
+        f"vin source 0 dc {vdd / 2} ac 0\n"
+        "rsource source in 1k\n"
+        "xdut vdd 0 in inn out zaro_opamp\n" + sampler_load(vdd)
+        + "vprobe out junction 0\n"
+        "vinject junction inn dc 0 ac 1\n"
+        "iinject 0 junction dc 0 ac 0\n"
+        + control(
+            "op\n"
+            "ac dec 10 0.01 1e9\n"
+            "let tv = -v(out)/v(inn)\n"
+            "set voltage_plot = $curplot\n"
+            "alter @vinject[acmag] = 0\n"
+            "alter @iinject[acmag] = 1\n"
+            "ac dec 10 0.01 1e9\n"
+            "let ti = -i(vprobe)/i(vinject)\n"
+            "let tv = {$voltage_plot}.tv\n"
+            "let loop = (tv*ti - 1)/(tv + ti + 2)\n"
+            "let lre = real(loop)\n"
+            "let lim = imag(loop)\n"
+            "wrdata loop.dat lre lim\n"
+            "alter @iinject[acmag] = 0\n"
+            "alter @vin[acmag] = 1\n"
+            "ac lin 1 1e6 1e6\n"
+            "let admittance = -i(vin)/v(in)\n"
+            "let yre = real(admittance)\n"
+            "let yim = imag(admittance)\n"
+            "wrdata input.dat yre yim"
+        )
+    )
+
+
+def pwl(levels):
+    """Input levels held 1 us each, with 1 ns edges between them."""
+    points = [f"0 {levels[0]}"]
+    for index, (before, after) in enumerate(zip(levels, levels[1:]), start=1):
+        points.append(f"{index}u {before} {index}.001u {after}")
+    points.append(f"{len(levels)}u {levels[-1]}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def compared_levels():
+    """The step of the model agreement: 0.35 V to 1.35 V and back."""
+    return (0.35, 1.35, 0.35)
+
+
+def fit_levels(vdd):
+    """Two full-range steps for the slew fit, each edge ending ROOM_A or ROOM_B from a rail."""
+    return (
+        ROOM_A, round(vdd - ROOM_A, 4), ROOM_A,
+        ROOM_B, round(vdd - ROOM_B, 4), ROOM_B,
+    )
+
+
+def step_deck(top, vdd, levels, name, device, osdi=False):
+    return (
+        f"Zaro model bench, {name}\n" + top
+        + f"vsupply vdd 0 {vdd}\n"
+        f"vin source 0 {pwl(levels)}\n"
+        "rsource source in 50\n"
+        + device + sampler_load(vdd)
+        + ".save v(source) v(out)\n"
+        + control(
+            f"tran 0.2n {len(levels)}u\n"
+            "let vin = v(source)\n"
+            "let vout = v(out)\n"
+            f"wrdata {name}.dat vin vout",
+            osdi=osdi,
+        )
+    )
+
+
+BUFFER = "xdut vdd 0 in out zaro_buffer\n"
+MODEL = "nbuffer vdd 0 in out out zaro_fit\n"
+
+
+def candidates_deck(top, vdd, parameters, candidates, name):
+    """One model copy for each candidate set of parameters, on the fit steps."""
+    levels = fit_levels(vdd)
+    cards, copies = [], []
+    for index, values in enumerate(candidates):
+        cards.append(card(dict(parameters, **values), f"zaro_try{index}"))
+        copies.append(
+            f"rsource{index} source in{index} 50\n"
+            f"nbuffer{index} vdd 0 in{index} out{index} out{index} zaro_try{index}\n"
+            f"xsample{index} vdd 0 out{index} top{index} phi phib adc_sampler\n"
+        )
+    outputs = " ".join(f"v(out{index})" for index in range(len(candidates)))
+    return (
+        f"Zaro model bench, {len(candidates)} candidates on the fit steps\n" + top
+        + "".join(cards)
+        + f"vsupply vdd 0 {vdd}\n"
+        f"vin source 0 {pwl(levels)}\n"
+        + "".join(copies)
+        + f"vphi phi 0 {vdd}\n"
+        "vphib phib 0 0\n"
+        f".save v(source) {outputs}\n"
+        + control(f"tran 0.2n {len(levels)}u\nwrdata {name}.dat v(source) {outputs}", osdi=True)
+    )
+
+
+# Candidates run from the weakest effect up, since the first of equal scores wins.
+ONSET_SHARES = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6)
+ONSET_TIMES = (3e-9, 5e-9, 8e-9, 12e-9, 18e-9)
+RECOVERY_SHARES = (0, 0.1, 0.2, 0.4, 0.7, 1, 2, 4, 8, 16, 32)
+RECOVERY_TIMES = (3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9, 40e-9, 60e-9)
+
+# the fit steps' edges in order, each setting its own recovery parameters
+EDGES = ("rise_a", "fall_a", "rise_b", "fall_b")
+
+
+def try_candidates(folder, top, vdd, parameters, candidates, name, score):
+    """Scores of every candidate against the transistors' fit steps, one list per candidate."""
+    simulate(folder, name, candidates_deck(top, vdd, parameters, candidates, name))
+    reference = wrdata.read_one(folder / "fit_step.dat", scale="time", columns=("vin", "vout"))
+    names = [f"v(out{index})" for index in range(len(candidates))]
+    tried = wrdata.read_one(folder / f"{name}.dat", scale="time", columns=["v(source)"] + names)
+
+    # one uniform time base for both records
+    stop = min(tried.scale[-1], reference.scale[-1])
+    time = np.arange(tried.scale[0], stop, 0.2e-9)
+    vin = np.interp(time, reference.scale, reference["vin"])
+    ours = np.interp(time, reference.scale, reference["vout"])
+    return [
+        score(time, vin, ours, np.interp(time, tried.scale, tried[column])) for column in names
+    ]
+
+
+def fit_slew_dynamics(folder, top, vdd, parameters):
+    """Slew onset of both directions, then slew recovery at each fit edge."""
+    candidates = [
+        {"j_onset": share, "tau_onset": tau} for share in ONSET_SHARES for tau in ONSET_TIMES
+    ]
+    scores = try_candidates(folder, top, vdd, parameters, candidates, "onset", fit.onset_scores)
+    chosen = dict(candidates[fit.best_total(scores)])
+
+    candidates = []
+    for share in RECOVERY_SHARES:
+        for tau in RECOVERY_TIMES:
+            values = dict(chosen)
+            for edge in EDGES:
+                values[f"k_{edge}"] = share
+                values[f"tau_{edge}"] = tau
+            candidates.append(values)
+    scores = try_candidates(
+        folder, top, vdd, parameters, candidates, "recovery", fit.settle_scores
+    )
+    directions = [edge.startswith("rise") for edge in EDGES]
+    for edge, best in zip(EDGES, fit.best_per_edge(scores, directions)):
+        chosen[f"k_{edge}"] = candidates[best][f"k_{edge}"]
+        chosen[f"tau_{edge}"] = candidates[best][f"tau_{edge}"]
+    return chosen
+
+
+# model card
+
+def card(parameters, name="zaro_fit"):
+    lines = [f".model {name} zaro"]
+    for name, value in parameters.items():
+        lines.append(f"+ {name}={value:.8g}")
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
+        )
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or bad:
+        detail = bad[0].strip() if bad else f"exit status {result.returncode}"
+        raise SimulationError(f"{path}: {detail} (see {log.name})")
+
+
+def extract(folder, vdd):
+    """Fit every model parameter from the transistor runs in `folder`."""
+    dc = wrdata.read_one(folder / "dc.dat", columns=("vin", "vout", "isupply", "iin"))
+    rails = wrdata.read_one(folder / "swing.dat", columns=("vin", "vout"))
+    loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
+    admittance = wrdata.read_one(folder / "input.dat", scale="frequency", columns=("yre", "yim"))
+    steps = wrdata.read_one(folder / "fit_step.dat", scale="time", columns=("vin", "vout"))
+
+    open_loop = fit.open_loop(loop.scale, loop["lre"], loop["lim"])
+    vin, vout = dc["vin"], dc["vout"]
+    low, high, offsets = fit.offset_table(vin, vout, vdd, open_loop.a0)
+    swing_low, swing_high = fit.swing(rails["vin"], rails["vout"], vdd)
+    rise, fall = fit.slew_table(
+        steps.scale, steps["vin"], steps["vout"], fit.grid(low, high, fit.SLEW_POINTS)
+    )
+    iq = float(np.interp(vdd / 2, vin, dc["isupply"]))
+    iin = float(np.interp(vdd / 2, vin, dc["iin"]))
+    frequency = float(admittance.scale[0])
+    cin = float(admittance["yim"][0]) / (2 * math.pi * frequency)
+    if iq <= 0 or cin < 0:
+        raise FitError(f"supply current {iq:g} A or input capacitance {cin:g} F is not positive")
+
+    parameters = {
+        "a0": open_loop.a0,
+        "fp1": open_loop.fp1,
+        "fp2": open_loop.fp2,
+        "fz": open_loop.fz if math.isfinite(open_loop.fz) else NO_ZERO,
+        "vcm_lo": low,
+        "vcm_hi": high,
+        "room_a": ROOM_A,
+        "room_b": ROOM_B,
+    }
+    parameters.update({f"vos{index}": value for index, value in enumerate(offsets)})
+    parameters.update({f"srr{index}": value for index, value in enumerate(rise)})
+    parameters.update({f"srf{index}": value for index, value in enumerate(fall)})
+    parameters.update({
+        "swing_lo": swing_low, "swing_hi": swing_high, "iq": iq, "iin": iin, "cin": cin,
+    })
+    return parameters, open_loop
+
+
+def settle_steps(path):
+    block = wrdata.read_one(path, scale="time", columns=("vin", "vout"))
+    try:
+        return measure.steps(block.scale, block["vin"], block["vout"])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def run(environ):
+    folder = run_folder(environ)
+    vdd = supply(environ)()
+    if not OSDI.is_file():
+        raise SetupError(f"compiled model {OSDI} is missing (make model)")
+    top = transistor_top(environ)
+
+    # transistor records
+    simulate(folder, "dc", dc_deck(top, vdd))
+    simulate(folder, "loop", loop_deck(top, vdd))
+    simulate(folder, "fit_step", step_deck(top, vdd, fit_levels(vdd), "fit_step", BUFFER))
+    simulate(
+        folder, "step_transistors",
+        step_deck(top, vdd, compared_levels(), "step_transistors", BUFFER),
+    )
+
+    # fit, then the model on the same step
+    parameters, open_loop = extract(folder, vdd)
+    parameters.update(fit_slew_dynamics(folder, top, vdd, parameters))
+    (folder / "zaro_fit.mod").write_text(card(parameters))
+    model_top = top + f".include {folder / 'zaro_fit.mod'}\n"
+    simulate(
+        folder, "step_model",
+        step_deck(model_top, vdd, compared_levels(), "step_model", MODEL, osdi=True),
+    )
+
+    reference = settle_steps(folder / "step_transistors.dat")
+    model = settle_steps(folder / "step_model.dat")
+    unity, margin = fit.margin(open_loop)
+
+    figures = [("settle_err_pct", fit.settle_error_pct(reference, model))]
+    figures += [("tran_settle_ns", step.settle * 1e9) for step in reference]
+    figures += [("model_settle_ns", step.settle * 1e9) for step in model]
+    figures += [
+        ("pm_deg", margin),
+        ("ugf_mhz", unity / 1e6),
+        ("fit_residual", open_loop.residual),
+    ]
+    return figures
+
+
+def main(environ=None, out=None, err=None):
+    environ = os.environ if environ is None else environ
+    out = out or sys.stdout
+    err = err or sys.stderr
+    try:
+        figures = checked(run(environ))
+    except (SetupError, SimulationError, DataError, MeasureError, FitError) as error:
+        print(f"zaro.model: {error}", file=err)
+        return 1
+    report(figures, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -62,26 +62,34 @@ high) and ff_hot (1.95 V, 85 C, passives low). Worst value over every point and 
 | Saturation margin of the summing cascodes and the output pair (own row) | 0 mV or more | 1.5 mV | 17.5 mV | ff_hot |
 | Offset span (stretch) | 0.1 mV or less | 0.106 mV (not met) | 0.126 mV (not met) | ff_hot |
 | Gain asymmetry between output halves (stretch) | 2 dB or less | 11.3 dB (not met) | 11.1 dB (not met) | ff_hot |
-| Model against transistors, 0.1% settling | within 15% | not built | not built | |
+| Model against transistors, 0.1% settling (model bench) | within 15% | 6.0% | 9.2% | ss_cold |
+| Phase margin of the fitted model (own row) | 55 deg or more | 79.9 deg | 76.6 deg | ff_hot |
 
-Every binding row that has a bench is met on the extracted core at all three corners. The
-drawn core (`signoff run signoff/zaro_core.toml`) has zero DRC errors in both decks, an LVS
-match, an area of 114,960 um2, and meets its own row (offset of the core alone at mid-rail,
-within 0.25 mV). The three planted faults are caught: the servo bypass fails the offset row,
-the Miller capacitors cut to a quarter fail the phase-margin row, and a via left out of the
-core's wiring fails LVS. The Verilog-A model and its row are not built yet, and the two
-stretch rows are missed, so the release run ends in SIGNOFF OPEN, which is not a sign-off.
-`signoff/pending` lists these items with their best figures.
+Every binding row is met on the extracted core at all three corners. The drawn core
+(`signoff run signoff/zaro_core.toml`) has zero DRC errors in both decks, an LVS match, an
+area of 114,960 um2, and meets its own row (offset of the core alone at mid-rail, within
+0.25 mV). The four planted faults are caught: the servo bypass fails the offset row, the
+Miller capacitors cut to a quarter fail both the phase-margin row of the transistors and the
+phase margin of the model fitted to them, and a via left out of the core's wiring fails LVS.
+The two stretch rows are missed; signoff prints them and gates nothing on them, and
+`signoff/pending` lists them with their best figures. The release run ends in SIGNOFF PASS.
 
-The datasheet in `doc/datasheet.md` has the curves and the figures at each corner,
-`doc/crossings.md` the results at the crossings of the ranges in the Zaro specification, and
-`doc/design_review.rst` the review table.
+In the model row the schematic column is the model bench run on the schematic core
+(`signoff sim signoff/zaro.toml model --schematic`), so both model and transistors are
+schematic there; in the extracted column both are fitted to and compared with the extracted
+core.
+
+The datasheet in `doc/datasheet.md` has the curves and the figures at each corner, with
+noise, supply rejection and the model, `doc/model_records.md` the long records on the model
+(a sampled ramp of 1,024 points and settling against step size), `doc/crossings.md` the
+results at the crossings of the ranges in the Zaro specification, and `doc/design_review.rst`
+the review table.
 
 ## Set-up and use
 
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last
-line is the verdict; only SIGNOFF PASS is signed off), ngspice, xschem, Magic, Netgen,
-KLayout, GNU make, Python 3.11 or later with venv, and the SKY130 kit under `PDK_ROOT`
+line is the verdict; only SIGNOFF PASS is signed off), ngspice, OpenVAF, xschem, Magic,
+Netgen, KLayout, GNU make, Python 3.11 or later with venv, and the SKY130 kit under `PDK_ROOT`
 (default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the
 Makefile into `build/venv`.
 
@@ -92,11 +100,11 @@ make function    # main job: netlists, power-up and eight samples at tt, plot in
 make test        # pytest, then signoff run on signoff/zaro_core.toml and on signoff/zaro.toml
 ```
 
-`make test` exits 0 when the runs end in SIGNOFF OPEN, because signoff itself exits 0 when
-everything that failed is listed in `signoff/pending`; the last line of each run is the
-verdict. `.ci/run` installs the system packages, prints `signoff/pending` and runs `make
-test`. A whole `make test` took about 10 minutes on eight cores here, most of it the loop bench
-and the faults on the extracted core.
+Both runs end in SIGNOFF PASS. `make test` would also exit 0 on SIGNOFF OPEN, because
+signoff itself exits 0 when everything that failed is listed in `signoff/pending`, so the
+last line of each run is the verdict to read. `.ci/run` installs the system packages, prints `signoff/pending` and runs `make
+test`. A whole `make test` takes about 20 minutes on eight cores, most of it the loop bench, the
+model bench and the faults on the extracted core.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
@@ -112,9 +120,16 @@ signoff sim signoff/zaro.toml loop --corner ff_hot --schematic   # on the schema
 ```
 
 Other targets: `make layout` draws the five leaves and the core into `build/layout/`, `make
-layout_plot` writes `doc/plots/zaro_core_layout.png`, `make plots` remakes the curves in
-`doc/plots/` at tt, `make crossings` runs each block's shortest bench at the crossings, and
-`make schematics` retypes the three leaves that are written from a device table.
+layout_plot` writes `doc/plots/zaro_core_layout.png`, `make model` compiles the Verilog-A
+model to `build/model/zaro.osdi`, `make plots` remakes the curves in `doc/plots/` at tt,
+`make records` fits the model at the three corners and writes `doc/model_records.md`, `make
+crossings` runs each block's shortest bench at the crossings, and `make schematics` retypes
+the three leaves that are written from a device table.
+
+To use the model in a deck of your own, load it with `pre_osdi build/model/zaro.osdi` in the
+control block, include a fitted card (`zaro_fit.mod` in the model bench's run folder, for
+example `build/signoff/zaro/spec/model/tt/zaro_fit.mod`), and place the op amp as
+`nbuffer vdd vss inp inn out zaro_fit`, with `inn` tied to `out` for the buffer.
 
 ## Files
 
@@ -124,7 +139,8 @@ layout_plot` writes `doc/plots/zaro_core_layout.png`, `make plots` remakes the c
 | `spice/` | `zaro_core` (the five drawn leaves and the wires between them), `zaro_opamp` (bias generator, core and the wires between them) and `zaro_buffer`, hand-written |
 | `layout/` | Magic Tcl scripts that draw each leaf from the kit's device generators and place and wire them into `zaro_core`, with their shared procedures in `lib.tcl` |
 | `benches/` | one ngspice deck per bench, and the ADC sampling switch |
-| `zaro/` | measurement code that the benches call through `post`, and the plots |
+| `model/` | the Verilog-A model, `zaro.va`, hand-written |
+| `zaro/` | measurement code that the benches call through `post`, the model bench and its fits (`model`, `fit`), the model records and the plots |
 | `tests/` | pytest of the measurement code, inputs in `tests/cases/` with their generator, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`zaro`, `zaro_core`, `zaro_crossings`), the locked limits and the list of open items |
 | `doc/` | datasheet, design review, crossings, plots and design notes |

@@ -1,12 +1,20 @@
 # Zaro datasheet
 
 Zaro is a rail-to-rail unity-gain buffer that drives a SAR ADC's 4 pF sampling capacitor.
-Figures marked extracted come from the release run, `signoff run signoff/zaro.toml`, in
-which the core (everything except the bias generator) is simulated from its extracted
-layout, capacitance only, and the bias generator from its schematic. Figures marked
-schematic come from `signoff sim signoff/zaro.toml <bench> --schematic` on the same
-netlists before layout. No figure here comes from a model: the Verilog-A model is not
-built yet. The curves are from `make plots`, the same benches at tt on the extracted core.
+Every figure on this page says where it comes from:
+
+- Extracted: the release run, `signoff run signoff/zaro.toml`, in which the core
+  (everything except the bias generator) is simulated from its extracted layout,
+  capacitance only, and the bias generator from its schematic. It ended in SIGNOFF PASS.
+- Extracted, outside the release run: noise and supply rejection, from `make datasheet`
+  (`signoff sim signoff/zaro.toml noise psrr` at the three corners, same netlists), since
+  no row of the specification uses them.
+- Schematic: `signoff sim signoff/zaro.toml <bench> --schematic` on the same netlists before
+  layout (the README's results table).
+- Model: the Verilog-A model `model/zaro.va` with the parameters that the model bench of the
+  release run fitted to the extracted core at that corner, or with those of `make records`.
+
+The curves are from `make plots`, the benches at tt on the extracted core.
 
 ## Pins
 
@@ -16,6 +24,19 @@ built yet. The curves are from `make plots`, the same benches at tt on the extra
 | vss | ground | 0 V | the only substrate tie |
 | in | input | 0 V to VDD | specified from 0.15 V to VDD-0.15 V, high impedance (MOS gates) |
 | out | output | 0.15 V to VDD-0.15 V | drives the 4 pF sampling capacitor through its switch |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Notes |
+|---|---|---|---|---|
+| Supply, vdd to vss | 1.65 V | 1.8 V | 1.95 V | |
+| Temperature | -20 C | 27 C | 85 C | |
+| Input, specified range | 0.15 V | | VDD-0.15 V | works from rail to rail, with the offset table held flat outside |
+| Load | | 4 pF | | the SAR ADC's sampling capacitor behind a kit transmission gate (nfet W=10 L=0.15, pfet W=20 L=0.15) |
+| Source resistance | | 50 ohm to 1 kohm | | as in the benches |
+
+There is no clock, no trim and no enable. The output is ready within 0.66 us of the end of
+a supply ramp (extracted, worst over the corners).
 
 ## Figures at each corner (extracted)
 
@@ -41,9 +62,22 @@ Corners: tt is 1.8 V and 27 C, ss_cold is 1.65 V and -20 C with high passives, f
 | Boost B loop phase margin (deg) | 45 | 54.5 | 58.4 | 58.0 |
 | ncasc servo loop phase margin (deg) | 45 | 80.6 | 82.0 | 78.8 |
 | Saturation margin of the summing cascodes and output pair (mV) | 0 | 56.6 | 83.9 | 17.5 |
+| Input-referred noise density at 1 kHz / 100 kHz (nV/sqrt(Hz), estimate) | | 76.5 / 21.3 | 67.2 / 19.5 | 100.5 / 23.5 |
+| Output noise, 1 Hz to 10 MHz (uV rms, estimate) | | 64.5 | 59.5 | 74.5 |
+| Supply rejection, vdd, at 1 kHz / 100 kHz (dB) | | 85.4 / 45.5 | 85.3 / 45.6 | 81.3 / 47.7 |
+| Supply rejection, vss, at 1 kHz / 100 kHz (dB) | | 86.4 / 46.5 | 84.8 / 45.0 | 80.7 / 48.7 |
 
-The schematic figures of the same rows, and where each worst case lies, are in the
-README's results table. The design targets for the worst corner (60 degrees of phase
+The last four rows are from `make datasheet`, not from the release run. The noise rows are
+estimates from `.noise` at mid-rail on the continuous-time buffer, with a
+noiseless source resistor and the sampling switch on. ngspice's devices make no noise in
+transient and there is no periodic noise analysis here, so the noise that the sampling
+process folds, and the sampling capacitor's own kT/C (32 uV rms for 4 pF at 27 C), are not
+in these figures. The kit's poly resistors make thermal noise in `.noise` and no flicker
+noise. Supply rejection is taken with the ripple on the buffer's own supply pin only, at
+mid-rail.
+
+The schematic figures of the rows, and where each worst case lies, are in the README's
+results table. The design targets for the worst corner (60 degrees of phase
 margin, 95 dB of gain, a unity-gain frequency within +/-15%) are reached for phase margin
 (60.0 degrees at ff_hot) and the unity-gain frequency (-10.7% to +14.2%), and missed for
 gain (92.9 dB at ff_hot, VDD-0.2 V out).
@@ -55,6 +89,60 @@ been traced further. The offset span stretch row is missed at ff_hot alone, wher
 offset of px2 moves with common mode. The slew rate at ss_cold stays below the 10 V/us of
 the dynamic budget in Zaro architecture (section Budgets) because the floating current source carries 1.2 Iu, which the
 headroom at ff_hot allows, and settling still meets its row.
+
+## Model
+
+`model/zaro.va` is a continuous-time Verilog-A model of the op amp, for OpenVAF (`make model`
+compiles it to `build/model/zaro.osdi`). Its ports are vdd, vss, inp, inn and out, in the
+order of zaro_opamp, and the buffer ties inn to out. It holds:
+
+- an input offset against common mode, as a table of eleven points from 0.15 V to VDD-0.15 V;
+- an open loop with the DC gain a0, two poles and a zero;
+- a slew limit for each direction, as a table of seven points against the level of inn, so
+  that the slew rate follows the input pair that carries it;
+- a slew-onset kick and a slew-recovery memory, which the transistors show as a fast start
+  of each edge and as an overshoot or tail after it (in `doc/notes/model-slew-fit.md`);
+- an output range near each rail, the quiescent supply current, with the load current
+  drawn from the rail that supplies it, and the input current and capacitance.
+
+The model bench (`python3 -m zaro.model`, bench model of `signoff/zaro.toml`) fits every
+parameter at the corner that it runs: a unity-gain DC sweep for the offset table, the output
+range and the currents, the loop gain at mid-rail from 0.01 Hz to 1 GHz for the poles and
+zero, and two full-range steps (0.35 V to VDD-0.35 V and 0.6 V to VDD-0.6 V) for the slew
+tables, the onset and the recovery. The last two are chosen by running one model copy for
+each candidate against the transistors' steps. The fitted card is `zaro_fit.mod` in the
+bench's run folder. The model and the transistors then take the same 0.35 V to 1.35 V step
+and back into the sampling capacitor.
+
+| Figure (release run) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.1% settling, transistors, rising / falling (ns, extracted) | 213 / 231 | 422 / 338 | 126 / 159 |
+| 0.1% settling, model, rising / falling (ns, model) | 222 / 218 | 430 / 306 | 126 / 159 |
+| Model against transistors, worst edge (%, limit 15) | 5.5 | 9.2 | 0.2 |
+| Phase margin of the fitted loop at mid-rail (deg, model) | 80.6 | 80.5 | 76.6 |
+| Unity-gain frequency of the fitted loop (MHz, model) | 9.8 | 8.0 | 12.5 |
+| Fitted DC gain at mid-rail (dB, model) | 144.4 | 144.7 | 106.6 |
+| Fitted quiescent current (uA, model, DC at mid-rail) | 324 | 225 | 479 |
+
+The model's phase margin is that of mid-rail, where the transistors have about 80 degrees;
+the phase-margin row takes the worst over common mode (60.0 degrees at ff_hot, towards
+VDD-0.15 V). With the Miller capacitors cut to a quarter, the fitted model's phase margin
+falls to between 39.5 and 45.0 degrees (the faults check of the release run).
+
+Records too long for CI run on the model (`make records`, results in
+`doc/model_records.md`): over a slow ramp from 0.15 V to VDD-0.15 V sampled 1,024 times onto
+4 pF, the worst error is 0.05, 0.33 and 0.23 mV at tt, ss_cold and ff_hot. At ss_cold the
+worst samples lie near 0.92 V, just above mid-rail, where a step of about 0.1 V from the
+reset level leaves a slow tail. The transistors' function bench shows the same tail at that
+level (0.29 mV after 600 ns at 0.92 V, extracted). Settling against step size is tabled
+there from 10 mV to 1.5 V.
+
+The model has these limits. Its poles are fitted with the sampling capacitor and its switch
+as the load, so another load does not move them. One card holds one corner, with no
+temperature or supply coefficient inside it. It has no noise and no supply rejection. The
+offset table stops at 0.15 V and VDD-0.15 V and holds its end values beyond. It does not
+reproduce the 100 mV overshoot of the transistors after a rising slew at tt, which its
+recovery fit gave up for a better settling curve, as the step response below shows.
 
 ## Layout
 
@@ -81,3 +169,7 @@ Phase margin and unity-gain frequency against common mode at tt, on a grid of 10
 Settling of the 1 V steps into the sampling capacitor at tt:
 
 ![Step response at tt](plots/settle_tt.png)
+
+The same steps on the transistors (extracted core) and on the model fitted to them at tt:
+
+![Step response, model against transistors, at tt](plots/model_tt.png)
