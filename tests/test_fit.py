@@ -67,6 +67,14 @@ def test_open_loop_rejects_a_loop_that_stays_high():
         fit.open_loop(frequency[keep], real[keep], imaginary[keep])
 
 
+def test_open_loop_rejects_a_loop_it_cannot_follow():
+    # four more poles at the crossover turn the phase far faster than one pole and a zero can
+    frequency, real, imaginary = loop_record(fp2=1e7)
+    gain = (real + 1j * imaginary) / (1 + 1j * frequency / 1e7) ** 4
+    with pytest.raises(FitError, match="residual"):
+        fit.open_loop(frequency, gain.real, gain.imag)
+
+
 def test_open_loop_rejects_a_garbled_record():
     frequency, real, imaginary = loop_record()
     real[40] = np.nan

@@ -51,12 +51,13 @@ def _residual(theta, frequency, measured):
     return np.concatenate([error.real, error.imag])
 
 
-def open_loop(frequency, real, imaginary, floor=0.25, iterations=200):
+def open_loop(frequency, real, imaginary, floor=0.25, iterations=200, worst=0.1):
     """Two poles and a zero fitted to a loop gain, from its lowest frequency down to |T| = floor.
 
     The zero is carried as its inverse (1/fz), so that it may cross from the left
     to the right half-plane during the fit. The residual is the rms of the complex
-    log error over the fitted band (0.1 is about 10 % in magnitude or 6 degrees).
+    log error over the fitted band (0.1 is about 10 % in magnitude or 6 degrees), and a
+    fit whose residual exceeds `worst` fails.
     """
     frequency, real, imaginary = _checked(frequency, real, imaginary, minimum=8)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
@@ -130,6 +131,11 @@ def open_loop(frequency, real, imaginary, floor=0.25, iterations=200):
         raise FitError(
             f"open-loop fit put the second pole ({fp2:.4g} Hz) or the zero ({fz:.4g} Hz) "
             f"below the dominant pole ({fp1:.4g} Hz)"
+        )
+    if residual > worst:
+        raise FitError(
+            f"two poles and a zero leave a residual of {residual:.3g} on the loop gain "
+            f"(at most {worst:g})"
         )
     return OpenLoop(a0, fp1, fp2, fz, residual)
 
