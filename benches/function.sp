@@ -50,8 +50,7 @@ vresetb resetb_drive 0 pwl(
 rresetb resetb_drive resetb 100
 vmid mid_source 0 {vdd/2}
 rmid mid_source mid 100
-xn_reset mid reset top 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
-xp_reset mid resetb top vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+xreset vdd 0 mid top reset resetb adc_switch
 
 .save v(vdd) v(in) v(out) v(top) v(phi)
 

@@ -38,7 +38,7 @@ def test_plot_model_against_transistors(tmp_path):
         vout = vin.copy()
         for index in range(1, len(time)):
             vout[index] = vout[index - 1] + (vin[index] - vout[index - 1]) * (1 - np.exp(-1e-9 / lag))
-        wrdata.write(tmp_path / f"{name}.dat", ["time", "vin", "vout"], [(time, vin, vout)])
+        wrdata.write(tmp_path / f"{name}.dat", ["time", "v(source0)", "v(out0)"], [(time, vin, vout)])
     output = tmp_path / "model.png"
     assert plot.main(["model", str(tmp_path), str(output), "--vdd", "1.8"]) == 0
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

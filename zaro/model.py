@@ -12,7 +12,7 @@ import numpy as np
 from zaro import fit, measure, wrdata
 from zaro.fit import FitError
 from zaro.measure import MeasureError
-from zaro.post import SetupError, checked, report, run_folder, supply
+from zaro.post import SetupError, guarded, run_folder, supply
 from zaro.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -145,51 +145,53 @@ def fit_levels(vdd):
     )
 
 
-def step_deck(top, vdd, levels, name, device, osdi=False):
-    return (
-        f"Zaro model bench, {name}\n" + top
-        + f"vsupply vdd 0 {vdd}\n"
-        f"vin source 0 {pwl(levels)}\n"
-        "rsource source in 50\n"
-        + device + sampler_load(vdd)
-        + ".save v(source) v(out)\n"
-        + control(
-            f"tran 0.2n {len(levels)}u\n"
-            "let vin = v(source)\n"
-            "let vout = v(out)\n"
-            f"wrdata {name}.dat vin vout",
-            osdi=osdi,
-        )
+def step_deck(top, vdd, name, copies, osdi=False):
+    """Steps into the sampling capacitor, each copy from its own 50 ohm source.
+
+    `copies` holds (levels, device) pairs, where device(n) gives the instance line
+    of copy n between in<n> and out<n>. Every copy runs for the same time.
+    """
+    durations = {len(levels) for levels, _ in copies}
+    if len(durations) != 1:
+        raise SetupError(f"{name}: copies of unequal length")
+    lines = [f"Zaro model bench, {name}", top.rstrip("\n"), f"vsupply vdd 0 {vdd}"]
+    saved = []
+    for index, (levels, device) in enumerate(copies):
+        lines += [
+            f"vin{index} source{index} 0 {pwl(levels)}",
+            f"rsource{index} source{index} in{index} 50",
+            device(index),
+            f"xsample{index} vdd 0 out{index} top{index} phi phib adc_sampler",
+        ]
+        saved += [f"v(source{index})", f"v(out{index})"]
+    lines += [f"vphi phi 0 {vdd}", "vphib phib 0 0", f".save {' '.join(saved)}"]
+    return "\n".join(lines) + "\n" + control(
+        f"tran 0.2n {durations.pop()}u\nwrdata {name}.dat {' '.join(saved)}", osdi=osdi
     )
 
 
-BUFFER = "xdut vdd 0 in out zaro_buffer\n"
-MODEL = "nbuffer vdd 0 in out out zaro_fit\n"
+def transistors(index):
+    return f"xdut{index} vdd 0 in{index} out{index} zaro_buffer"
+
+
+def model(card_name):
+    def device(index):
+        return f"nbuffer{index} vdd 0 in{index} out{index} out{index} {card_name}"
+    return device
+
+
+def edge_record(path, index=0):
+    """Time, input and output of one copy of a step deck's record."""
+    block = wrdata.read_one(path, scale="time")
+    return block.scale, block[f"source{index}"], block[f"out{index}"]
 
 
 def candidates_deck(top, vdd, parameters, candidates, name):
     """One model copy for each candidate set of parameters, on the fit steps."""
-    levels = fit_levels(vdd)
-    cards, copies = [], []
-    for index, values in enumerate(candidates):
-        cards.append(card(dict(parameters, **values), f"zaro_try{index}"))
-        copies.append(
-            f"rsource{index} source in{index} 50\n"
-            f"nbuffer{index} vdd 0 in{index} out{index} out{index} zaro_try{index}\n"
-            f"xsample{index} vdd 0 out{index} top{index} phi phib adc_sampler\n"
-        )
-    outputs = " ".join(f"v(out{index})" for index in range(len(candidates)))
-    return (
-        f"Zaro model bench, {len(candidates)} candidates on the fit steps\n" + top
-        + "".join(cards)
-        + f"vsupply vdd 0 {vdd}\n"
-        f"vin source 0 {pwl(levels)}\n"
-        + "".join(copies)
-        + f"vphi phi 0 {vdd}\n"
-        "vphib phib 0 0\n"
-        f".save v(source) {outputs}\n"
-        + control(f"tran 0.2n {len(levels)}u\nwrdata {name}.dat v(source) {outputs}", osdi=True)
-    )
+    cards = [card(dict(parameters, **values), f"zaro_try{index}")
+             for index, values in enumerate(candidates)]
+    copies = [(fit_levels(vdd), model(f"zaro_try{index}")) for index in range(len(candidates))]
+    return step_deck(top + "".join(cards), vdd, name, copies, osdi=True)
 
 
 # Candidates run from the weakest effect up, since the first of equal scores wins.
@@ -205,17 +207,17 @@ EDGES = ("rise_a", "fall_a", "rise_b", "fall_b")
 def try_candidates(folder, top, vdd, parameters, candidates, name, score):
     """Scores of every candidate against the transistors' fit steps, one list per candidate."""
     simulate(folder, name, candidates_deck(top, vdd, parameters, candidates, name))
-    reference = wrdata.read_one(folder / "fit_step.dat", scale="time", columns=("vin", "vout"))
-    names = [f"v(out{index})" for index in range(len(candidates))]
-    tried = wrdata.read_one(folder / f"{name}.dat", scale="time", columns=["v(source)"] + names)
+    reference_time, reference_vin, reference_vout = edge_record(folder / "fit_step.dat")
+    tried = wrdata.read_one(folder / f"{name}.dat", scale="time")
 
     # one uniform time base for both records
-    stop = min(tried.scale[-1], reference.scale[-1])
+    stop = min(tried.scale[-1], reference_time[-1])
     time = np.arange(tried.scale[0], stop, 0.2e-9)
-    vin = np.interp(time, reference.scale, reference["vin"])
-    ours = np.interp(time, reference.scale, reference["vout"])
+    vin = np.interp(time, reference_time, reference_vin)
+    ours = np.interp(time, reference_time, reference_vout)
     return [
-        score(time, vin, ours, np.interp(time, tried.scale, tried[column])) for column in names
+        score(time, vin, ours, np.interp(time, tried.scale, tried[f"out{index}"]))
+        for index in range(len(candidates))
     ]
 
 
@@ -277,14 +279,14 @@ def extract(folder, vdd):
     rails = wrdata.read_one(folder / "swing.dat", columns=("vin", "vout"))
     loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
     admittance = wrdata.read_one(folder / "input.dat", scale="frequency", columns=("yre", "yim"))
-    steps = wrdata.read_one(folder / "fit_step.dat", scale="time", columns=("vin", "vout"))
+    step_time, step_vin, step_vout = edge_record(folder / "fit_step.dat")
 
     open_loop = fit.open_loop(loop.scale, loop["lre"], loop["lim"])
     vin, vout = dc["vin"], dc["vout"]
     low, high, offsets = fit.offset_table(vin, vout, vdd, open_loop.a0)
     swing_low, swing_high = fit.swing(rails["vin"], rails["vout"], vdd)
     rise, fall = fit.slew_table(
-        steps.scale, steps["vin"], steps["vout"], fit.grid(low, high, fit.SLEW_POINTS)
+        step_time, step_vin, step_vout, fit.grid(low, high, fit.SLEW_POINTS)
     )
     iq = float(np.interp(vdd / 2, vin, dc["isupply"]))
     iin = float(np.interp(vdd / 2, vin, dc["iin"]))
@@ -312,10 +314,9 @@ def extract(folder, vdd):
     return parameters, open_loop
 
 
-def settle_steps(path):
-    block = wrdata.read_one(path, scale="time", columns=("vin", "vout"))
+def settle_steps(path, index=0):
     try:
-        return measure.steps(block.scale, block["vin"], block["vout"])
+        return measure.steps(*edge_record(path, index))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
@@ -330,10 +331,10 @@ def run(environ):
     # transistor records
     simulate(folder, "dc", dc_deck(top, vdd))
     simulate(folder, "loop", loop_deck(top, vdd))
-    simulate(folder, "fit_step", step_deck(top, vdd, fit_levels(vdd), "fit_step", BUFFER))
+    simulate(folder, "fit_step", step_deck(top, vdd, "fit_step", [(fit_levels(vdd), transistors)]))
     simulate(
         folder, "step_transistors",
-        step_deck(top, vdd, compared_levels(), "step_transistors", BUFFER),
+        step_deck(top, vdd, "step_transistors", [(compared_levels(), transistors)]),
     )
 
     # fit, then the model on the same step
@@ -343,16 +344,16 @@ def run(environ):
     model_top = top + f".include {folder / 'zaro_fit.mod'}\n"
     simulate(
         folder, "step_model",
-        step_deck(model_top, vdd, compared_levels(), "step_model", MODEL, osdi=True),
+        step_deck(model_top, vdd, "step_model", [(compared_levels(), model("zaro_fit"))], osdi=True),
     )
 
     reference = settle_steps(folder / "step_transistors.dat")
-    model = settle_steps(folder / "step_model.dat")
+    fitted = settle_steps(folder / "step_model.dat")
     unity, margin = fit.margin(open_loop)
 
-    figures = [("settle_err_pct", fit.settle_error_pct(reference, model))]
+    figures = [("settle_err_pct", fit.settle_error_pct(reference, fitted))]
     figures += [("tran_settle_ns", step.settle * 1e9) for step in reference]
-    figures += [("model_settle_ns", step.settle * 1e9) for step in model]
+    figures += [("model_settle_ns", step.settle * 1e9) for step in fitted]
     figures += [
         ("pm_deg", margin),
         ("ugf_mhz", unity / 1e6),
@@ -365,13 +366,10 @@ def main(environ=None, out=None, err=None):
     environ = os.environ if environ is None else environ
     out = out or sys.stdout
     err = err or sys.stderr
-    try:
-        figures = checked(run(environ))
-    except (SetupError, SimulationError, DataError, MeasureError, FitError) as error:
-        print(f"zaro.model: {error}", file=err)
-        return 1
-    report(figures, out)
-    return 0
+    return guarded(
+        "zaro.model", lambda: run(environ),
+        (SetupError, SimulationError, DataError, MeasureError, FitError), out, err,
+    )
 
 
 if __name__ == "__main__":

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -68,14 +69,15 @@ def plot_settle(folder, vdd, figure):
 
 def plot_model(folder, vdd, figure):
     transistors = wrdata.read_one(
-        folder / "step_transistors.dat", scale="time", columns=("vin", "vout"))
-    model = wrdata.read_one(folder / "step_model.dat", scale="time", columns=("vin", "vout"))
-    steps = measure.steps(transistors.scale, transistors["vin"], transistors["vout"])
-    if len(steps) != 2:
+        folder / "step_transistors.dat", scale="time", columns=("source0", "out0"))
+    model = wrdata.read_one(folder / "step_model.dat", scale="time", columns=("source0", "out0"))
+    vin = transistors["source0"]
+    above = vin > (vin.min() + vin.max()) / 2
+    edges = transistors.scale[np.flatnonzero(above[1:] != above[:-1])]
+    if len(edges) != 2:
         raise measure.MeasureError(f"{folder}: expected one rising and one falling step")
 
     # each edge from 50 ns before it to 400 ns after, both on one scale
-    edges = [1e-6, 2e-6]
     panels = figure.subplots(1, 2, sharey=True)
     for axes, edge, title in zip(panels, edges, ("rising step", "falling step")):
         for block, style, label in (
@@ -83,9 +85,9 @@ def plot_model(folder, vdd, figure):
             (model, "--", "Verilog-A model"),
         ):
             keep = (block.scale >= edge - 50e-9) & (block.scale <= edge + 400e-9)
-            axes.plot((block.scale[keep] - edge) * 1e9, block["vout"][keep], style, label=label)
+            axes.plot((block.scale[keep] - edge) * 1e9, block["out0"][keep], style, label=label)
         keep = (transistors.scale >= edge - 50e-9) & (transistors.scale <= edge + 400e-9)
-        axes.plot((transistors.scale[keep] - edge) * 1e9, transistors["vin"][keep], color="grey",
+        axes.plot((transistors.scale[keep] - edge) * 1e9, vin[keep], color="grey",
                   linewidth=0.8, label="vin")
         axes.set_xlabel("time from the input edge (ns)")
         axes.set_title(title)

@@ -186,7 +186,7 @@ def supply(environ):
 def collect(bench, environ):
     if bench not in BENCHES:
         raise SetupError(f"unknown bench '{bench}' (known: {', '.join(BENCHES)})")
-    return checked(BENCHES[bench](run_folder(environ), supply(environ)))
+    return BENCHES[bench](run_folder(environ), supply(environ))
 
 
 def checked(figures):
@@ -198,9 +198,19 @@ def checked(figures):
     return figures
 
 
-def report(figures, out):
+def guarded(label, produce, errors, out, err):
+    """Print every figure that `produce` gives, or else only the error that stopped it.
+
+    Returns the exit status.
+    """
+    try:
+        figures = checked(produce())
+    except errors as error:
+        print(f"{label}: {error}", file=err)
+        return 1
     for name, value in figures:
         print(f"{name} = {float(value):.6g}", file=out)
+    return 0
 
 
 def main(argv=None, environ=None, out=None, err=None):
@@ -214,14 +224,10 @@ def main(argv=None, environ=None, out=None, err=None):
         return 2
     bench = argv[0]
 
-    # print nothing unless every figure of the bench is known
-    try:
-        results = collect(bench, environ)
-    except (SetupError, DataError, MeasureError) as error:
-        print(f"zaro.post {bench}: {error}", file=err)
-        return 1
-    report(results, out)
-    return 0
+    return guarded(
+        f"zaro.post {bench}", lambda: collect(bench, environ),
+        (SetupError, DataError, MeasureError), out, err,
+    )
 
 
 if __name__ == "__main__":

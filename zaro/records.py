@@ -14,7 +14,7 @@ import numpy as np
 from zaro import measure, wrdata
 from zaro.fit import FitError
 from zaro.measure import MeasureError
-from zaro.model import OSDI, SimulationError, control, simulate
+from zaro.model import OSDI, SimulationError, control, model, settle_steps, simulate, step_deck
 from zaro.wrdata import DataError
 
 SAMPLES = 1024
@@ -40,16 +40,6 @@ def model_top(fit_folder):
     return f".include {header}\n.include {card}\n.include {sampler}\n"
 
 
-def switch(name, node, drive, vdd):
-    """A kit transmission gate from `node` to `top`, closed while `drive` is high."""
-    return (
-        f"x{name}n {node} {drive} top 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 "
-        "pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0\n"
-        f"x{name}p {node} {drive}b top vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 "
-        "as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0\n"
-    )
-
-
 def pulse(high, low, delay, width):
     return f"pulse({low} {high} {delay:.4g} 1n 1n {width:.4g} {PERIOD:.4g})"
 
@@ -73,8 +63,8 @@ def ramp_deck(top, vdd):
         f"vreset reset 0 {pulse(vdd, 0, 5e-9, 85e-9)}\n"
         f"vresetb resetb 0 {pulse(0, vdd, 5e-9, 85e-9)}\n"
         f"vmid mid 0 {vdd / 2}\n"
-        + switch("sample", "out", "phi", vdd) + switch("reset", "mid", "reset", vdd)
-        + "csample top 0 4p\n"
+        "xsample vdd 0 out top phi phib adc_sampler\n"
+        "xreset vdd 0 mid top reset resetb adc_switch\n"
         ".save v(in) v(top) v(phi)\n"
         + control(
             f"tran 1n {stop:.6g}\n"
@@ -89,25 +79,9 @@ def ramp_deck(top, vdd):
 
 def steps_deck(top, vdd):
     """One model copy for each step size, centred on mid-rail, up at 1 us and down at 2 us."""
-    copies, saved = [], []
-    for index, size in enumerate(STEP_SIZES):
-        low, high = vdd / 2 - size / 2, vdd / 2 + size / 2
-        copies.append(
-            f"vin{index} source{index} 0 pwl(0 {low:.6g} 1u {low:.6g} 1.001u {high:.6g} "
-            f"2u {high:.6g} 2.001u {low:.6g} 3u {low:.6g})\n"
-            f"rsource{index} source{index} in{index} 50\n"
-            f"nbuffer{index} vdd 0 in{index} out{index} out{index} zaro_fit\n"
-            f"xsample{index} vdd 0 out{index} top{index} phi phib adc_sampler\n"
-        )
-        saved += [f"v(source{index})", f"v(out{index})"]
-    return (
-        "Zaro model record, settling against step size\n" + top
-        + f"vsupply vdd 0 {vdd}\n" + "".join(copies)
-        + f"vphi phi 0 {vdd}\n"
-        "vphib phib 0 0\n"
-        f".save {' '.join(saved)}\n"
-        + control(f"tran 0.1n 3u\nwrdata steps.dat {' '.join(saved)}", osdi=True)
-    )
+    copies = [((vdd / 2 - size / 2, vdd / 2 + size / 2, vdd / 2 - size / 2), model("zaro_fit"))
+              for size in STEP_SIZES]
+    return step_deck(top, vdd, "steps", copies, osdi=True)
 
 
 # measurements
@@ -118,7 +92,7 @@ def sampled_errors(path, vdd):
     # The window is taken to end at its last point before phi starts to fall, so the
     # switch's own charge injection stays out of the buffer's error.
     ends = measure.window_ends(block["phi"], 0.999 * vdd)
-    if len(ends) < SAMPLES - 1:
+    if len(ends) != SAMPLES:
         raise MeasureError(f"{path}: {len(ends)} sampling windows, expected {SAMPLES}")
     vin = block["vin"][ends]
     return vin, block["vcap"][ends] - vin
@@ -126,10 +100,9 @@ def sampled_errors(path, vdd):
 
 def step_settling(path):
     """0.1 % settling time (s) of the rising and falling step of every size."""
-    block = wrdata.read_one(path, scale="time")
     results = []
     for index, size in enumerate(STEP_SIZES):
-        steps = measure.steps(block.scale, block[f"v(source{index})"], block[f"v(out{index})"])
+        steps = settle_steps(path, index)
         rise = [step.settle for step in steps if step.rising]
         fall = [step.settle for step in steps if not step.rising]
         if len(rise) != 1 or len(fall) != 1:
