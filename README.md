@@ -103,9 +103,9 @@ make test        # pytest, then signoff run on signoff/zaro_core.toml and on sig
 Both runs end in SIGNOFF PASS. `make test` would also exit 0 on SIGNOFF OPEN, because
 signoff itself exits 0 when everything that failed is listed in `signoff/pending`, so the
 last line of each run is the verdict to read. `.ci/run` installs the system packages,
-prints `signoff/pending` and runs `make test`. The whole of `.ci/run` on a clean clone takes
-about 13 minutes on eight cores here, most of it the loop bench, the model bench and the
-faults on the extracted core.
+prints `signoff/pending` and runs `make test`. The whole of `.ci/run` on a clean clone took
+800 s and 893 s in two runs on eight cores here, most of it the loop bench, the model bench
+and the faults on the extracted core.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
