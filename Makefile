@@ -11,7 +11,7 @@ CELLS := zaro_bias $(LEAVES)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/zaro_core.spice
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice) build/lvs/zaro_core.spice
 
-.PHONY: all netlists schematics function test plots datasheet records crossings model clean
+.PHONY: all netlists function test plots datasheet records crossings model clean
 
 VENV := build/venv
 RUN := PATH=$(abspath $(VENV))/bin:$$PATH
@@ -71,16 +71,12 @@ test: netlists layout model $(VENV)/ready
 # Each block's shortest bench at the crossings of the ranges in the Zaro specification, on the
 # extracted core. Outside CI; the results are recorded in doc/crossings.md.
 CROSSINGS := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
-CROSSING_BENCHES := startup offset cascode headroom gain loop
+CROSSING_BENCHES := startup offset cascode saturation gain loop
 crossings: netlists layout $(VENV)/ready
 	$(RUN) signoff sim signoff/zaro_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings
 	@echo "table: build/signoff/crossings/spec/table.md"
 
 netlists: $(NETLISTS) $(LVS_NETLISTS)
-
-# Leaves that are typed out from a device table
-schematics:
-	cd cells && for cell in zaro_bias zaro_boost_a zaro_boost_b; do $(PYTHON) $$cell.py; done
 
 # Simulation netlists keep the estimated wire loads; the LVS netlists drop every
 # element marked lvs_ignore.
@@ -129,9 +125,13 @@ build/layout/zaro_core.mag: layout/zaro_core.tcl layout/lib.tcl build/lvs/zaro_c
 	$(draw)
 
 # Picture of the core layout, committed under doc/plots
-layout_plot: build/layout/zaro_core.mag
+build/layout/zaro_core.gds: build/layout/zaro_core.mag
+	cd build/layout && printf 'load zaro_core\ngds write zaro_core.gds\nquit -noprompt\n' | $(MAGIC) >/dev/null 2>&1
+	@test -s $@ || { echo "no GDS written for zaro_core"; exit 1; }
+
+layout_plot: build/layout/zaro_core.gds
 	@mkdir -p doc/plots
-	klayout -zz -rd gds=build/layout/zaro_core.gds -rd out=doc/plots/zaro_core_layout.png -r layout/plot_core.py
+	klayout -zz -rd gds=$< -rd out=doc/plots/zaro_core_layout.png -r layout/plot_core.py
 
 clean:
 	rm -rf build

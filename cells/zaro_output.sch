@@ -17,7 +17,7 @@ C {ipin.sym} 0 -360 0 0 {name=p9 lab=pbias}
 C {opin.sym} 0 -320 0 0 {name=p10 lab=pcasc_sum}
 
 T {output pair} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=1 W=560 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=1 W=640 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=out}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 260 470 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 220 500 0 0 {name=l18 lab=stack_p}
 C {lab_pin.sym} 260 530 0 1 {name=l19 lab=stack_p}
 C {lab_pin.sym} 260 500 0 1 {name=l20 lab=vdd}
-T {M1 over 6.1, sets Iq} 200 550 0 0 0.2 0.2 {}
+T {M1 over 7.0, sets Iq} 200 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 500 0 0 {name=M6 L=0.5 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 470 0 1 {name=l21 lab=stack_p}
 C {lab_pin.sym} 520 500 0 0 {name=l22 lab=vcp}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 220 1000 0 0 {name=l117 lab=rep_p}
 C {lab_pin.sym} 260 1030 0 1 {name=l118 lab=rep_p}
 C {lab_pin.sym} 260 1000 0 1 {name=l119 lab=vdd}
 T {copy of M5 at about a third of its density, a little above op} 200 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1000 0 0 {name=M12 L=0.35 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1000 0 0 {name=M12 L=0.35 W=340 nf=17 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 970 0 1 {name=l120 lab=rep_p}
 C {lab_pin.sym} 520 1000 0 0 {name=l121 lab=pcasc_sum}
 C {lab_pin.sym} 560 1030 0 1 {name=l122 lab=pcasc_sum}
 C {lab_pin.sym} 560 1000 0 1 {name=l123 lab=vdd}
-T {summing cascode at about a tenth of its density, sets px1 about 0.15 V above op} 500 1050 0 0 0.2 0.2 {}
+T {summing cascode at about a seventh of its density, shares the P stack's room between mirror P and M4} 500 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1000 0 0 {name=M13 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l124 lab=pcasc_sum}
 C {lab_pin.sym} 820 1000 0 0 {name=l125 lab=nbias}

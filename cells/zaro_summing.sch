@@ -23,30 +23,30 @@ C {iopin.sym} 0 -120 0 0 {name=p15 lab=pg}
 C {iopin.sym} 0 -80 0 0 {name=p16 lab=ng}
 
 T {mirror P and its cascodes} 200 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 0 0 0 {name=M1 L=1.25 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=px1}
 C {lab_pin.sym} 260 0 0 1 {name=l4 lab=vdd}
-T {576 um2 for matching, 0.16 V of saturation at 60 uA at ff_hot} 200 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=2 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {360 um2 for matching, L=1.25 for 0.14 V of saturation at 63 uA at ff_hot} 200 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 0 0 0 {name=M2 L=1.25 W=288 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 520 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 560 30 0 1 {name=l7 lab=px2}
 C {lab_pin.sym} 560 0 0 1 {name=l8 lab=vdd}
 T {matches M1} 500 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=M3 L=0.35 W=60 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=M3 L=0.35 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 260 170 0 1 {name=l9 lab=px1}
 C {lab_pin.sym} 220 200 0 0 {name=l10 lab=pcasc}
 C {lab_pin.sym} 260 230 0 1 {name=l11 lab=pg}
 C {lab_pin.sym} 260 200 0 1 {name=l12 lab=vdd}
-T {wide and short, fits between px1 and pg at ff_hot} 200 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.35 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {wide and short, fits between px1 and pg at ff_hot, 10 um fingers} 200 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 200 0 0 {name=M4 L=0.5 W=84 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 170 0 1 {name=l13 lab=px2}
 C {lab_pin.sym} 520 200 0 0 {name=l14 lab=bb}
 C {lab_pin.sym} 560 230 0 1 {name=l15 lab=op}
 C {lab_pin.sym} 560 200 0 1 {name=l16 lab=vdd}
-T {narrower than M3, so bb stays within Boost B's reach at ff_hot} 500 250 0 0 0.2 0.2 {}
+T {L=0.5 keeps bb low enough for Boost B's output cascode, 12 um fingers} 500 250 0 0 0.2 0.2 {}
 
 T {floating current source, a copy of the class-AB control} 200 330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 450 0 0 {name=M5 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 260 1340 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 220 1370 0 0 {name=l202 lab=fp_s}
 C {lab_pin.sym} 260 1400 0 1 {name=l203 lab=fp_s}
 C {lab_pin.sym} 260 1370 0 1 {name=l204 lab=vdd}
-T {mirror P at its density with Ib} 200 1420 0 0 0.2 0.2 {}
+T {L=2 against mirror P at L=1.25, which sets Ib a quarter higher} 200 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 540 1370 0 0 {name=M12 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 560 1340 0 1 {name=l205 lab=fp_s}
 C {lab_pin.sym} 520 1370 0 0 {name=l206 lab=vfp}
@@ -142,6 +142,14 @@ C {lab_pin.sym} 1140 1590 0 0 {name=l225 lab=fn_r}
 C {lab_pin.sym} 1140 1650 0 0 {name=l226 lab=vss}
 C {lab_pin.sym} 1120 1620 0 0 {name=l227 lab=vss}
 T {twice R1 at half its current} 1200 1610 0 0 0.2 0.2 {}
+
+T {bb clamp: without it Boost B comes back from its rail after a rising slew} 200 1780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 1900 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 1870 0 1 {name=l300 lab=bb}
+C {lab_pin.sym} 220 1900 0 0 {name=l301 lab=pcasc}
+C {lab_pin.sym} 260 1930 0 1 {name=l302 lab=pcasc}
+C {lab_pin.sym} 260 1900 0 1 {name=l303 lab=vdd}
+T {takes bb toward pcasc_sum once it is a threshold above it, M4 just off} 200 1950 0 0 0.2 0.2 {}
 
 T {estimated wire loads} 800 -120 0 0 0.3 0.3 {}
 C {capa.sym} 840 0 0 0 {name=C1 value=260f lvs_ignore=open}

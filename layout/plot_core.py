@@ -1,18 +1,19 @@
-# Picture of the core layout from the GDS that Magic writes
+# Filled, layer-coloured picture of the core layout from the GDS that Magic writes
 #   klayout -zz -rd gds=build/layout/zaro_core.gds -rd out=doc/plots/zaro_core_layout.png -r layout/plot_core.py
 import pya
 
-# wells, diffusion, poly, li and the four metals (GDS layer, datatype 20)
-COLORS = {
-    (64, 20): 0x909090,
-    (65, 20): 0x00a000,
-    (66, 20): 0xc00000,
-    (67, 20): 0x8000c0,
-    (68, 20): 0x0000ff,
-    (69, 20): 0xff00ff,
-    (70, 20): 0x00c0c0,
-    (71, 20): 0xc0a000,
-    (89, 44): 0xff8000,
+# GDS layer and datatype: colour and dither pattern (0 solid, others stippled)
+STYLE = {
+    (64, 20): (0xd8d8d8, 0),   # nwell
+    (65, 20): (0x22aa22, 0),   # diffusion
+    (66, 20): (0xd02020, 0),   # poly
+    (67, 20): (0x9a52c8, 2),   # li
+    (68, 20): (0x2850e8, 3),   # metal1
+    (69, 20): (0xe040c0, 5),   # metal2
+    (70, 20): (0x10b0b0, 7),   # metal3
+    (89, 44): (0xf0a000, 9),   # MIM capacitor
+    (71, 20): (0xb08000, 11),  # metal4
+    (72, 20): (0x606000, 13),  # metal5
 }
 
 view = pya.LayoutView()
@@ -23,11 +24,12 @@ layers = view.begin_layers()
 while not layers.at_end():
     props = layers.current()
     key = (props.source_layer, props.source_datatype)
-    props.visible = key in COLORS
+    props.visible = key in STYLE
     if props.visible:
-        props.fill_color = props.frame_color = COLORS[key]
-        props.dither_pattern = 5 if key == (64, 20) else 1
+        colour, pattern = STYLE[key]
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = pattern
     view.set_layer_properties(layers, props)
     layers.next()
 view.zoom_fit()
-view.save_image(out, 1200, 800)
+view.save_image(out, 1400, 1050)

@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from zaro import fit
+from zaro import fit, model
 from zaro.fit import FitError
 from zaro.measure import Step
 
@@ -156,55 +157,121 @@ def test_swing_needs_a_rail_to_rail_sweep():
 
 # slew table
 
-def ramp_record():
-    """Rising 0.2 V to 1.6 V at 8 V/us below 0.9 V and 4 V/us above, then falling at 6 V/us."""
-    time = np.arange(0, 1.2e-6, 1e-10)
+def ramp_record(start=0.1e-6):
+    """Input from 0.2 V to 1.6 V at `start` and back at 0.7 us. The output rises at 8 V/us
+    below 0.9 V and 4 V/us above, and falls at 6 V/us."""
+    time = np.arange(0, 1.3e-6, 1e-10)
     rise_low, rise_high, fall = 8e6, 4e6, 6e6
-    t_mid = 0.7 / rise_low
+    t_mid = start + 0.7 / rise_low
     t_top = t_mid + 0.7 / rise_high
-    t_fall = 6e-7
+    t_fall = start + 6e-7
     vout = np.where(
-        time < t_mid, 0.2 + rise_low * time,
-        np.where(time < t_top, 0.9 + rise_high * (time - t_mid), 1.6),
+        time < start, 0.2,
+        np.where(time < t_mid, 0.2 + rise_low * (time - start),
+                 np.where(time < t_top, 0.9 + rise_high * (time - t_mid), 1.6)),
     )
     falling = time >= t_fall
     vout[falling] = np.maximum(1.6 - fall * (time[falling] - t_fall), 0.2)
-    vin = np.where(time < t_fall, 1.6, 0.2)
+    vin = np.where((time >= start) & (time < t_fall), 1.6, 0.2)
     return time, vin, vout
 
 
+def test_input_edges_of_a_stepped_input():
+    time, vin, _ = ramp_record()
+    edges = fit.input_edges(time, vin)
+    assert [(before, after) for _, _, before, after in edges] == [(0.2, 1.6), (1.6, 0.2)]
+    (_, rise_stop, _, _), (fall_first, fall_stop, _, _) = edges
+    assert time[fall_first] == pytest.approx(0.7e-6 - 1e-10)
+    assert rise_stop == fall_first + 1
+    assert fall_stop == len(time)
+
+
 def test_slew_table_reads_each_direction_at_each_level():
-    levels = [0.5, 0.7, 1.1, 1.3, 1.5]
-    rise, fall = fit.slew_table(*ramp_record(), levels)
-    assert rise == pytest.approx([8e6, 8e6, 4e6, 4e6, 4e6], rel=1e-3)
-    assert fall == pytest.approx([6e6] * 5, rel=1e-3)
+    # the falling edge covers 30 % of its step below 1.18 V, so 1.3 V takes the rate at 1.1 V
+    rise, fall = fit.slew_table(*ramp_record(), [0.7, 0.8, 1.1, 1.3], minimum=3)
+    assert rise == pytest.approx([8e6, 8e6, 4e6, 4e6], rel=1e-3)
+    assert fall == pytest.approx([6e6] * 4, rel=1e-3)
 
 
 def test_slew_table_holds_the_nearest_level_outside_the_edge():
     # 1.5 V is within the 0.2 V overdrive of the rising edge's end, 0.5 V within the
     # first 30 % of it, and 0.1 V below both edges
-    rise, fall = fit.slew_table(*ramp_record(), [0.1, 0.5, 0.7, 0.8, 1.3, 1.5])
+    rise, fall = fit.slew_table(*ramp_record(), [0.1, 0.5, 0.7, 0.8, 1.3, 1.5], minimum=2)
     assert rise == pytest.approx([8e6, 8e6, 8e6, 8e6, 4e6, 4e6], rel=1e-3)
     assert fall[0] == pytest.approx(fall[1])
 
 
 def test_slew_table_skips_the_fast_start_of_an_edge():
     # 30 V/us over the first 0.25 V of the rising edge, then 8 V/us up to 1.6 V
-    time, vin, _ = ramp_record()
+    time, vin, vout = ramp_record()
+    elapsed = time - 0.1e-6
     jump = 0.25 / 30e6
-    vout = np.where(time < jump, 0.2 + 30e6 * time, np.minimum(0.45 + 8e6 * (time - jump), 1.6))
-    falling = time >= 6e-7
-    vout[falling] = np.maximum(1.6 - 6e6 * (time[falling] - 6e-7), 0.2)
-    rise, _ = fit.slew_table(time, vin, vout, [0.3, 0.7, 0.8])
+    rising = (elapsed >= 0) & (time < 0.7e-6)
+    vout[rising] = np.where(elapsed[rising] < jump, 0.2 + 30e6 * elapsed[rising],
+                            np.minimum(0.45 + 8e6 * (elapsed[rising] - jump), 1.6))
+    rise, _ = fit.slew_table(time, vin, vout, [0.3, 0.7, 0.8], minimum=1)
     assert rise == pytest.approx([8e6, 8e6, 8e6], rel=1e-3)
 
 
-def test_slew_table_needs_two_levels_on_each_edge():
+def slewing(levels, rise, fall, vdd=1.8, hold=1e-6, step=1e-10):
+    """Input levels held `hold` each, and an output that slews at rise(v) and fall(v) to each."""
+    time = np.arange(0, hold * len(levels), step)
+    vin = np.asarray(levels, dtype=float)[np.minimum((time / hold).astype(int), len(levels) - 1)]
+    vout = np.empty_like(time)
+    vout[0] = levels[0]
+    for index in range(1, len(time)):
+        last, target = vout[index - 1], vin[index]
+        if target > last:
+            vout[index] = min(last + rise(last) * step, target)
+        else:
+            vout[index] = max(last - fall(last) * step, target)
+    return time, vin, vout
+
+
+def test_slew_table_of_the_model_bench_steps():
+    # five inner levels of each direction are rated, the two ends take their neighbour's rate
+    vdd = 1.8
+    levels = fit.grid(0.15, vdd - 0.15, fit.SLEW_POINTS)
+    record = slewing(model.slew_levels(vdd), lambda v: 5e6 + 4e6 * v, lambda v: 9e6 - 3e6 * v)
+    rise, fall = fit.slew_table(*record, levels)
+    expected_rise = 5e6 + 4e6 * levels
+    expected_fall = 9e6 - 3e6 * levels
+    expected_rise[0], expected_rise[-1] = expected_rise[1], expected_rise[-2]
+    expected_fall[0], expected_fall[-1] = expected_fall[1], expected_fall[-2]
+    assert rise == pytest.approx(expected_rise, rel=2e-3)
+    assert fall == pytest.approx(expected_fall, rel=2e-3)
+
+
+def test_slew_table_takes_the_mean_of_the_edges_at_a_level():
+    # two rising edges through 1.0 V, at 4 V/us and at 6 V/us
+    time, vin, vout = slewing((0.4, 1.6, 0.4), lambda v: 4e6, lambda v: 6e6)
+    _, _, again = slewing((0.4, 1.6, 0.4), lambda v: 6e6, lambda v: 6e6)
+    record = (np.concatenate([time, time[-1] + 1e-10 + time]), np.concatenate([vin, vin]),
+              np.concatenate([vout, again]))
+    rise, fall = fit.slew_table(*record, [1.0], minimum=1)
+    assert rise == pytest.approx([5e6], rel=1e-3)
+    assert fall == pytest.approx([6e6], rel=1e-3)
+
+
+def test_slew_table_needs_five_levels_of_each_direction():
+    # the full-range step alone rates four inner levels of each direction
+    levels = fit.grid(0.15, 1.65, fit.SLEW_POINTS)
+    record = slewing((0, 1.8, 0), lambda v: 6e6, lambda v: 6e6)
+    with pytest.raises(FitError, match="rising edges rate 4 of the 7 levels"):
+        fit.slew_table(*record, levels)
+    record = slewing((0, 1.8, 0, 1.0, 0), lambda v: 6e6, lambda v: 6e6, hold=0.5e-6)
+    with pytest.raises(FitError, match="falling edges rate 4 of the 7 levels"):
+        fit.slew_table(*record, levels)
+
+
+def test_slew_table_rejects_a_garbled_record():
     time, vin, vout = ramp_record()
-    with pytest.raises(FitError, match="rising edge"):
-        fit.slew_table(time, vin, vout, [1.7, 1.75])
+    with pytest.raises(FitError, match="rising edges rate 0 of the 2 levels"):
+        fit.slew_table(time, vin, vout, [1.7, 1.75], minimum=1)
     with pytest.raises(FitError, match="NaN"):
         fit.slew_table(time, vin, vout * np.nan, [0.5, 1.0])
+    with pytest.raises(FitError, match="input does not step"):
+        fit.slew_table(time, np.full_like(vin, 0.9), vout, [0.5, 1.0])
 
 
 # agreement
@@ -268,8 +335,42 @@ def test_settle_curve_needs_a_step_and_a_settled_output():
     time, vin, vout = exponential_steps()
     with pytest.raises(FitError, match="does not step"):
         fit.settle_curve(time, np.full_like(vin, 0.35), vout)
-    with pytest.raises(FitError, match="does not move"):
+    with pytest.raises(FitError, match="moves 0 mV for a step of 1000 mV"):
         fit.settle_curve(time, vin, np.full_like(vout, 0.35))
+    with pytest.raises(FitError, match="moves 0.5 mV for a step of 1000 mV"):
+        fit.settle_curve(time, vin, 0.35 + 0.5e-3 * (vin - 0.35))
+
+
+@pytest.mark.parametrize("short", [0.15, -0.15])
+def test_settle_curve_of_an_output_that_ends_off_the_input(short):
+    # the rising edge ends 150 mV from the input, on either side
+    time, vin, vout = exponential_steps()
+    rise = (time >= 1e-6) & (time < 2e-6)
+    vout[rise] -= short * (1 - np.exp(-(time[rise] - 1e-6) / 20e-9))
+    message = (f"does not settle to 10 % after the step at 9.9995e-07 s: "
+               f"it ends {-1000 * short:+.4g} mV")
+    with pytest.raises(FitError, match=re.escape(message)):
+        fit.settle_curve(time, vin, vout, bands=(0.1, 0.001))
+
+
+@pytest.mark.parametrize("offset", [0.3e-3, -0.3e-3])
+def test_settle_curve_is_taken_against_the_input_level(offset):
+    # a first-order rise to 1.35 V + offset enters the 0.1 % band 1.3 mV or 0.7 mV from its end
+    time, vin, vout = exponential_steps()
+    rise = (time >= 1e-6) & (time < 2e-6)
+    elapsed = time[rise] - 1e-6
+    vout[rise] = 1.35 + offset - (1 + offset) * np.exp(-elapsed / 20e-9)
+    (rise_times, _) = [times for _, times in fit.settle_curve(time, vin, vout, bands=(0.001,))]
+    expected = 20e-9 * math.log((1 + offset) / (1e-3 + offset))
+    assert rise_times[0] == pytest.approx(expected, abs=0.15e-9)
+
+
+def test_settle_curve_fails_on_drift_at_the_end():
+    # 0.3 mV over the last 100 ns of the falling edge's window, 30 % of the 0.1 % band
+    time, vin, vout = exponential_steps()
+    vout += np.interp(time, [0, 2.9e-6, 3e-6], [0, 0, 0.3e-3])
+    with pytest.raises(FitError, match="drifts by 0.2997 mV in the last tenth"):
+        fit.settle_curve(time, vin, vout, bands=(0.1, 0.001))
 
 
 @pytest.mark.parametrize("taus", [(20e-9, 40e-9), (40e-9, 20e-9)])
@@ -318,8 +419,10 @@ def test_best_per_edge_rejects_garbled_scores():
         fit.best_per_edge([[(False, 0.1)]], [True])
     with pytest.raises(FitError, match="edges, expected"):
         fit.best_per_edge([[(True, 0.1)]], [True, False])
-    with pytest.raises(FitError, match="finite"):
+    with pytest.raises(FitError, match="garbled score"):
         fit.best_per_edge([[(True, math.nan)]], [True])
+    with pytest.raises(FitError, match="no candidate settles at edge 0"):
+        fit.best_per_edge([[(True, math.inf)], [(True, math.inf)]], [True])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -329,3 +432,88 @@ def test_best_total_sums_the_edges(order):
     assert sum(score for _, score in scores[best]) == pytest.approx(0.5)
     with pytest.raises(FitError):
         fit.best_total([])
+
+
+# search grids
+
+def test_grid_edges_name_the_ends():
+    choices = [("share", 6, (0, 1, 6)), ("tau", 3e-9, (3e-9, 5e-9, 8e-9)), ("inner", 5, (4, 5, 6))]
+    assert fit.grid_edges(choices) == [
+        "share = 6 (grid 0 to 6)", "tau = 3e-09 (grid 3e-09 to 8e-09)",
+    ]
+    # a grid that starts at zero starts at a bound
+    assert fit.grid_edges([("share", 0, (0, 1, 6))]) == []
+
+
+def bowl(rows, columns, centre, holes=()):
+    """Grid positions and scores that grow with the distance from `centre`."""
+    positions = [(row, column) for row in range(rows) for column in range(columns)
+                 if (row, column) not in holes]
+    values = [0.05 + 0.01 * (abs(row - centre[0]) + abs(column - centre[1]))
+              for row, column in positions]
+    return positions, values
+
+
+@pytest.mark.parametrize("centre", [(1, 1), (3, 5), (1, 5), (3, 1)])
+def test_best_region_finds_the_bottom_of_a_bowl(centre):
+    # one step inside the grid from either side of either axis, where the region's
+    # neighbours on the missing side are carried on from the grid
+    positions, values = bowl(5, 7, centre)
+    found, best = fit.best_region(positions, values)
+    assert positions[found] == centre
+    assert positions[best] == centre
+
+
+@pytest.mark.parametrize("centre", [(0, 3), (4, 3), (2, 0), (2, 6)])
+def test_best_region_at_the_end_of_the_grid(centre):
+    positions, values = bowl(5, 7, centre)
+    found, _ = fit.best_region(positions, values)
+    assert positions[found] == centre
+    assert not fit.bracketed(positions[found], positions)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_best_region_passes_over_a_lucky_candidate(order):
+    # a broad valley at (1, 1) against one low score among poor ones at (3, 5)
+    positions, values = bowl(5, 7, (1, 1))
+    values = [0.02 if position == (3, 5) else value for position, value in zip(positions, values)]
+    positions, values = positions[::order], values[::order]
+    found, best = fit.best_region(positions, values)
+    assert positions[found] == (1, 1)
+    assert positions[best] == (1, 1)
+
+
+def test_best_region_takes_the_best_candidate_around_the_centre():
+    positions, values = bowl(5, 7, (2, 3))
+    values = [0.045 if position == (3, 4) else value for position, value in zip(positions, values)]
+    found, best = fit.best_region(positions, values)
+    assert (positions[found], positions[best]) == ((2, 3), (3, 4))
+
+
+def test_best_region_avoids_a_candidate_that_does_not_settle():
+    positions, values = bowl(5, 7, (2, 3))
+    values = [math.inf if position == (2, 2) else value
+              for position, value in zip(positions, values)]
+    found, best = fit.best_region(positions, values)
+    assert max(abs(positions[found][0] - 2), abs(positions[found][1] - 2)) == 2
+    assert values[best] < math.inf
+
+
+def test_best_region_rejects_a_garbled_grid():
+    positions, values = bowl(3, 3, (1, 1))
+    with pytest.raises(FitError, match="9 grid positions against 8 scores"):
+        fit.best_region(positions, values[:-1])
+    with pytest.raises(FitError, match="share a grid position"):
+        fit.best_region(positions[:-1] + [positions[0]], values)
+    with pytest.raises(FitError, match="garbled score"):
+        fit.best_region(positions, values[:-1] + [math.nan])
+    with pytest.raises(FitError, match="no neighbourhood"):
+        fit.best_region(positions, [math.inf] * 9)
+
+
+def test_bracketed_needs_all_four_sides():
+    positions, _ = bowl(3, 4, (1, 1), holes={(0, 2)})
+    assert fit.bracketed((1, 1), positions)
+    assert not fit.bracketed((1, 2), positions)
+    assert not fit.bracketed((1, 3), positions)
+    assert not fit.bracketed((0, 1), positions)

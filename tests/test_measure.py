@@ -231,12 +231,86 @@ def test_step_failures():
 
     vin = np.where(time < 10e-9, LOW, HIGH)
     slow = rc_edge(time, 10e-9, LOW, HIGH, 30e-9)
-    with pytest.raises(MeasureError, match="does not settle"):
+    with pytest.raises(MeasureError, match="ends -50.64 mV off the input level"):
         measure.steps(time, vin, slow)
+
+    # enters the band 87 ns after the step, inside the last tenth of the record
+    late = rc_edge(time, 10e-9, LOW, HIGH, 12.6e-9)
+    with pytest.raises(MeasureError, match="does not settle after the step"):
+        measure.steps(time, vin, late)
 
     inverted = LOW + HIGH - rc_edge(time, 10e-9, LOW, HIGH, 2e-9)
     with pytest.raises(MeasureError, match="does not follow"):
         measure.steps(time, vin, inverted)
+
+
+# settling against the input level
+
+def test_output_that_hardly_moves_fails():
+    # against its own last sample this output would read 0 ns
+    time = np.arange(0, 1e-6, 1e-10)
+    vin = np.where(time < 10e-9, LOW, HIGH)
+    vout = LOW + 0.5e-3 * (vin - LOW) / (HIGH - LOW)
+    with pytest.raises(MeasureError, match="moves 0.5 mV for a step of 1000 mV"):
+        measure.steps(time, vin, vout)
+
+
+def test_output_that_stops_short_fails():
+    # 100 mV short of the input, 137 ns against its own last sample
+    time = np.arange(0, 1e-6, 1e-10)
+    vin = np.where(time < 10e-9, LOW, HIGH)
+    vout = rc_edge(time, 10e-9, LOW, HIGH - 0.1, 20e-9)
+    with pytest.raises(measure.OffLevel, match="ends -100 mV off the input level of 1.35 V"):
+        measure.steps(time, vin, vout)
+
+
+def tail_record(stop):
+    """A 3 ns edge that leaves 0.3 % of the step to a 2 us tail, on a 1 ns grid."""
+    time = np.arange(0, stop, 1e-9)
+    vin = ramp_input(time, 10e-9, 2 * stop)
+    elapsed = np.maximum(time - 10e-9, 0)
+    vout = HIGH - (HIGH - LOW) * (0.997 * np.exp(-elapsed / 3e-9) + 0.003 * np.exp(-elapsed / 2e-6))
+    return time, vin, vout
+
+
+def test_slow_tail_is_timed_to_the_input_level():
+    # the tail falls below 0.1 % after 2 us ln 3
+    (step,) = measure.steps(*tail_record(4e-6))
+    assert step.settle == pytest.approx(2e-6 * math.log(3) - EDGE / 2, abs=1e-9)
+
+
+def test_slow_tail_cut_short_fails():
+    # 123 ns against its own last sample
+    with pytest.raises(MeasureError, match="ends -1.821 mV off the input level"):
+        measure.steps(*tail_record(1.01e-6))
+
+
+def test_drift_at_the_end_fails():
+    # settled by 30 ns, then a ramp of 0.9 mV over the last 300 ns, still inside the band,
+    # which moves 0.2967 mV over the last tenth of the window (98.9 ns)
+    time = np.arange(0, 1e-6, 1e-10)
+    vin = ramp_input(time, 10e-9, 2e-6)
+    ramp = np.interp(time, [0, 0.7e-6, 1e-6], [0, 0, 0.9e-3])
+    vout = rc_edge(time, 10e-9, LOW, HIGH, 3e-9) + ramp
+    with pytest.raises(MeasureError, match="drifts by 0.2967 mV in the last tenth"):
+        measure.steps(time, vin, vout)
+
+    # half of that drift stays inside a quarter of the band
+    (step,) = measure.steps(time, vin, vout - 0.5 * ramp)
+    assert step.settle == pytest.approx(rc_settle(3e-9), abs=0.2e-9)
+
+
+@pytest.mark.parametrize("offset, remaining", [(0.5e-3, 1.5e-3), (-0.5e-3, 0.5e-3)])
+def test_output_offset_moves_the_band_entry(offset, remaining):
+    # an RC edge ending `offset` above the input enters the 1 mV band once it is
+    # `remaining` from its own end
+    time = np.arange(0, 300e-9, STEP)
+    vin = ramp_input(time, 10e-9, 1e-6)
+    vout = rc_edge(time, 10e-9, LOW, HIGH + offset, 5e-9)
+    (step,) = measure.steps(time, vin, vout)
+    slope = (HIGH + offset - LOW) / EDGE
+    entry = 5e-9 * math.log(slope * 5e-9 * (math.exp(EDGE / 5e-9) - 1) / remaining)
+    assert step.settle == pytest.approx(entry - EDGE / 2, abs=0.02e-9)
 
 
 def test_step_time_order():

@@ -72,10 +72,10 @@ def two_pole(gain, poles):
 
 def test_offset():
     figures = passes("offset")
-    vin = np.round(np.arange(0.15, 1.6501, 0.1), 6)
-    assert names(figures) == ["vos_mv"] * 16 + ["vos_span_mv", "nx_diff_mv", "px_diff_mv"]
+    vin = np.round(np.arange(0.15, 1.6501, 0.025), 6)
+    assert names(figures) == ["vos_mv"] * 61 + ["vos_span_mv", "nx_diff_mv", "px_diff_mv"]
     assert values(figures, "vos_mv") == pytest.approx(0.4 + 2 * (vin - 0.9) ** 2, abs=1e-4)
-    assert values(figures, "vos_span_mv") == pytest.approx([1.12], abs=1e-4)
+    assert values(figures, "vos_span_mv") == pytest.approx([1.125], abs=1e-4)
     assert values(figures, "nx_diff_mv") == pytest.approx([-4.2])
     assert values(figures, "px_diff_mv") == pytest.approx([2.5])
 
@@ -166,7 +166,7 @@ def test_function():
 
 def test_offset_of_both_signs():
     figures = passes("offset", CASES / "offset_both_signs")
-    vin = np.round(np.arange(0.15, 1.6501, 0.1), 6)
+    vin = np.round(np.arange(0.15, 1.6501, 0.025), 6)
     assert values(figures, "vos_mv") == pytest.approx(0.3 - 0.8 * (vin - 0.15) / 1.5, abs=1e-4)
     assert values(figures, "vos_span_mv") == pytest.approx([0.8], abs=1e-4)
     assert values(figures, "nx_diff_mv") == pytest.approx([-4.2])
@@ -215,6 +215,22 @@ def test_short_offset_sweep(tmp_path):
     lines = (folder / "offset.dat").read_text().splitlines()
     (folder / "offset.dat").write_text("\n".join(lines[:-3]) + "\n")
     assert "sweep covers" in fails("offset", folder)
+
+
+@pytest.mark.parametrize("keep, vdd, needed", [
+    (slice(None, None, 60), "1.8", 61),
+    (slice(None, None, 2), "1.8", 61),
+    (slice(None, None, 2), "1.65", 55),
+])
+def test_offset_sweep_needs_its_25_mv_steps(tmp_path, keep, vdd, needed):
+    # two points at the ends of the range, or every other point of the sweep
+    block = wrdata.read_one(CASES / "offset.dat")
+    columns = tuple(block.columns[name][keep] for name in block.names)
+    wrdata.write(tmp_path / "offset.dat", block.names, [columns])
+    high = float(vdd) - 0.15
+    message = (f"sweep has {len(columns[0])} points, at least {needed} needed "
+               f"for 25 mV steps from 0.15 to {high:g} V")
+    assert message in fails("offset", tmp_path, vdd=vdd)
 
 
 def test_garbled_line(tmp_path):

@@ -48,7 +48,7 @@ def test_sampled_errors_need_every_window(tmp_path):
 
 
 def test_page_lists_every_corner_and_size():
-    steps = [(size, 100e-9, 120e-9) for size in records.STEP_SIZES]
+    steps = [(size, 100e-9, 120e-9, "") for size in records.STEP_SIZES]
     results = {
         "tt": {"ramp": (np.array([0.2, 1.0]), np.array([0.1e-3, -0.4e-3])), "steps": steps},
         "ss_cold": {"ramp": (np.array([0.2, 1.0]), np.array([0.5e-3, 0.0])), "steps": steps},
@@ -57,3 +57,40 @@ def test_page_lists_every_corner_and_size():
     assert "| tt | 2 | -0.400 | 0.292 | 1.000 |" in text
     assert "| ss_cold | 2 | 0.500 | 0.354 | 0.200 |" in text
     assert "| 1.5 | 100 / 120 | 100 / 120 |" in text
+
+
+def test_page_lists_a_step_without_settling():
+    steps = [(size, 100e-9, 120e-9, "") for size in records.STEP_SIZES]
+    steps[0] = (0.01, None, None, "output ends -0.1 mV off the input level")
+    results = {"ff_hot": {"ramp": (np.array([0.2]), np.array([0.1e-3])), "steps": steps}}
+    text = records.page(results, "make records")
+    assert "| 0.01 | none |" in text
+    assert "- ff_hot, 0.01 V: output ends -0.1 mV off the input level" in text
+
+
+def test_step_settling_keeps_the_reason_of_a_miss(tmp_path):
+    # every step ends 0.08 mV above its input: within the band from 0.1 V up, outside below
+    time = np.arange(0, 3e-6, 1e-9)
+    names, columns = ["time"], [time]
+    for index, size in enumerate(records.STEP_SIZES):
+        vin = np.where((time >= 1e-6) & (time < 2e-6), 0.9 + size / 2, 0.9 - size / 2)
+        vout = vin + 0.08e-3 * (1 - np.exp(-time / 1e-9))
+        names += [f"v(source{index})", f"v(out{index})"]
+        columns += [vin, vout]
+    wrdata.write(tmp_path / "steps.dat", names, [tuple(columns)])
+    results = records.step_settling(tmp_path / "steps.dat")
+    assert [size for size, rise, _, _ in results if rise is None] == [0.01, 0.02, 0.05]
+    assert "ends +0.08 mV off the input level" in results[0][3]
+    assert all(reason == "" for size, _, _, reason in results if size >= 0.1)
+
+
+def test_step_settling_fails_on_a_garbled_record(tmp_path):
+    time = np.arange(0, 3e-6, 1e-9)
+    names, columns = ["time"], [time]
+    for index, size in enumerate(records.STEP_SIZES):
+        vin = np.where((time >= 1e-6) & (time < 2e-6), 0.9 + size / 2, 0.9 - size / 2)
+        names += [f"v(source{index})", f"v(out{index})"]
+        columns += [vin, np.full_like(vin, 0.9) if index == 3 else vin]
+    wrdata.write(tmp_path / "steps.dat", names, [tuple(columns)])
+    with pytest.raises(MeasureError, match="does not follow the input step"):
+        records.step_settling(tmp_path / "steps.dat")

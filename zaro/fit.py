@@ -197,48 +197,87 @@ def swing(vin, vout, vdd):
 
 # slew
 
-def slew_table(time, vin, vout, levels, overdrive=0.2, skip=0.3):
+def input_edges(time, vin, flat=1e-6):
+    """Every step of a piecewise-flat input.
+
+    Each is (first index, stop index, level before, level after).
+    An edge runs from the last sample of one flat level to the next level, and its
+    record lasts until the next edge starts.
+    """
+    steady = np.abs(np.diff(vin)) <= flat
+    runs = []
+    index = 0
+    while index < len(steady):
+        if steady[index]:
+            stop = index
+            while stop < len(steady) and steady[stop]:
+                stop += 1
+            runs.append((index, stop))
+            index = stop
+        else:
+            index += 1
+    edges = []
+    for (_, last), (next_first, next_last) in zip(runs, runs[1:]):
+        if abs(vin[next_first] - vin[last]) > flat:
+            edges.append([last, next_last + 1, float(vin[last]), float(vin[next_first])])
+    for edge, following in zip(edges, edges[1:]):
+        edge[1] = following[0] + 1
+    if edges:
+        edges[-1][1] = len(vin)
+    return [tuple(edge) for edge in edges]
+
+
+def slew_table(time, vin, vout, levels, overdrive=0.2, skip=0.3, minimum=5):
     """Output slew rate (V/s) at each level, for the rising and the falling edge.
 
-    Each level is taken where the output first passes it while the input still leads
-    by more than `overdrive`, and after the output has covered `skip` of the step,
-    so the rate is the large-signal one and not the fast start of an edge. A level
-    that no edge passes that way takes the rate of the nearest level that one does.
+    Each input edge rates a level where the output first passes it while the input
+    still leads by more than `overdrive`, and after the output has covered `skip` of
+    that edge, so the rate is the large-signal one and not the fast start of an edge.
+    Where several edges rate a level their mean is taken. At least `minimum` levels of
+    each direction must be rated; any other takes the rate of the nearest rated level.
     """
     time, vin, vout = _checked(time, vin, vout)
     if np.any(np.diff(time) < 0):
         raise FitError("time is not increasing")
     levels = np.asarray(levels, dtype=float)
     slope = np.gradient(vout, time)
-    lead = vin - vout
-    bottom, top = vin.min(), vin.max()
-    covered = {
-        True: vout >= bottom + skip * (top - bottom),
-        False: vout <= top - skip * (top - bottom),
-    }
+    edges = input_edges(time, vin)
+    if not edges:
+        raise FitError("input does not step")
 
     tables = {}
     for rising in (True, False):
         sign = 1 if rising else -1
-        rates = np.full(len(levels), np.nan)
-        for index, level in enumerate(levels):
-            passes = np.flatnonzero(
-                (sign * (vout[:-1] - level) < 0) & (sign * (vout[1:] - level) >= 0)
-                & (sign * lead[:-1] > overdrive) & covered[rising][:-1]
-            )
-            if len(passes):
-                rate = sign * slope[passes[0]]
+        rates = [[] for _ in levels]
+        for first, stop, before, after in edges:
+            if (after > before) != rising:
+                continue
+            output = vout[first:stop]
+            lead = sign * (after - output)
+            covered = sign * (output - before) >= skip * abs(after - before)
+            for index, level in enumerate(levels):
+                passes = np.flatnonzero(
+                    (sign * (output[:-1] - level) < 0) & (sign * (output[1:] - level) >= 0)
+                    & (lead[:-1] > overdrive) & covered[:-1]
+                )
+                if len(passes) == 0:
+                    continue
+                at = first + passes[0]
+                share = (level - vout[at]) / (vout[at + 1] - vout[at])
+                rate = sign * (slope[at] + share * (slope[at + 1] - slope[at]))
                 if rate > 0:
-                    rates[index] = rate
-        known = np.flatnonzero(np.isfinite(rates))
-        if len(known) < 2:
+                    rates[index].append(rate)
+        known = np.flatnonzero([len(values) > 0 for values in rates])
+        if len(known) < minimum:
             raise FitError(
-                f"{'rising' if rising else 'falling'} edge passes fewer than two levels "
-                f"with the input leading by more than {overdrive:g} V"
+                f"{'rising' if rising else 'falling'} edges rate {len(known)} of the "
+                f"{len(levels)} levels with the input leading by more than {overdrive:g} V, "
+                f"at least {minimum} needed"
             )
-        for index in np.flatnonzero(~np.isfinite(rates)):
-            rates[index] = rates[known[np.argmin(np.abs(known - index))]]
-        tables[rising] = [float(value) for value in rates]
+        table = np.array([np.mean(values) if values else np.nan for values in rates])
+        for index in np.flatnonzero(~np.isfinite(table)):
+            table[index] = table[known[np.argmin(np.abs(known - index))]]
+        tables[rising] = [float(value) for value in table]
     return tables[True], tables[False]
 
 
@@ -247,25 +286,20 @@ def slew_table(time, vin, vout, levels, overdrive=0.2, skip=0.3):
 BANDS = (0.1, 0.05, 0.02, 0.01, 0.005, 0.002, 0.001, 0.0005)
 
 
-def settle_curve(time, vin, vout, bands=BANDS):
-    """Settling time of every input step at each band (a share of the step), in seconds.
-
-    Returns one (rising, times) per step. The output's distance from its final value
-    is bounded from the future, so each time is where the output enters the band
-    for good, and the curve holds the slew, any overshoot and the tail alike.
-    """
-    time, vin, vout = _checked(time, vin, vout)
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time is not increasing")
-    middle = (vin.min() + vin.max()) / 2
+def _segments(time, vin):
+    """Each input step as (rising, middle crossing time, first index, stop index, level
+    before, level)."""
     if vin.max() - vin.min() <= 0:
         raise FitError("input does not step")
+    middle = (vin.min() + vin.max()) / 2
     above = vin > middle
     crossings = list(np.flatnonzero(above[1:] != above[:-1]) + 1)
     if not crossings:
         raise FitError("input does not step")
     tolerance = 1e-4 * (vin.max() - vin.min())
-    curves = []
+    head = vin[:crossings[0]]
+    before = head.min() if above[crossings[0]] else head.max()
+    segments = []
     for first, stop in zip(crossings, crossings[1:] + [len(vin)]):
         start = time[first - 1] + (middle - vin[first - 1]) / (vin[first] - vin[first - 1]) * (
             time[first] - time[first - 1])
@@ -275,38 +309,88 @@ def settle_curve(time, vin, vout, bands=BANDS):
         on_level = np.flatnonzero(np.abs(vin[first:stop] - level) <= tolerance)
         if len(on_level) == 0:
             raise FitError(f"input does not settle after the step at {start:g} s")
-        stop = first + on_level[-1] + 1
-        final = vout[stop - 1]
-        size = abs(final - vout[first - 1])
-        if size <= 0:
-            raise FitError(f"output does not move at the step at {start:g} s")
-        distance = np.abs(vout[first:stop] - final)
-        bound = np.maximum.accumulate(distance[::-1])[::-1]
-        times = []
-        for band in bands:
-            outside = np.flatnonzero(bound > band * size)
-            if len(outside) == len(bound):
-                raise FitError(
-                    f"output does not settle to {100 * band:g} % after the step at {start:g} s"
-                )
-            index = first + (outside[-1] + 1 if len(outside) else 0)
-            times.append(max(time[index] - start, 0.0))
-        curves.append((bool(above[first]), times))
-    return curves
+        segments.append((bool(above[first]), start, first, first + on_level[-1] + 1, before, level))
+        before = level
+    return segments
+
+
+def _band_entries(time, vout, segment, bands, drift):
+    """Times after the input's middle crossing at which the output enters each band for good.
+
+    The output settles against the input's level, and the bands are shares of the input step.
+    """
+    rising, start, first, stop, before, level = segment
+    size = abs(level - before)
+    swing = vout[stop - 1] - vout[first - 1]
+    if (swing if rising else -swing) < 0.5 * size:
+        raise FitError(
+            f"output does not follow the input step at {start:g} s: it moves "
+            f"{1000 * swing:.4g} mV for a step of {1000 * (level - before):.4g} mV"
+        )
+
+    # The distance from the input level is bounded from the future, so each time is the
+    # last entry into its band.
+    distance = np.abs(vout[first:stop] - level)
+    bound = np.maximum.accumulate(distance[::-1])[::-1]
+    times = []
+    for band in bands:
+        outside = np.flatnonzero(bound > band * size)
+        if len(outside) == len(bound):
+            raise FitError(
+                f"output does not settle to {100 * band:g} % after the step at {start:g} s: "
+                f"it ends {1000 * (vout[stop - 1] - level):+.4g} mV off the input level "
+                f"of {level:g} V"
+            )
+        index = first + (outside[-1] + 1 if len(outside) else 0)
+        times.append(max(time[index] - start, 0.0))
+
+    last = np.flatnonzero(time[first:stop] >= time[stop - 1] - 0.1 * (time[stop - 1] - start))
+    moved = np.ptp(vout[first:stop][last])
+    if moved > drift * min(bands) * size:
+        raise FitError(
+            f"output still drifts by {1000 * moved:.4g} mV in the last tenth of the window "
+            f"after the step at {start:g} s, more than {100 * drift:g} % of the "
+            f"{100 * min(bands):g} % band"
+        )
+    return times
+
+
+def settle_curve(time, vin, vout, bands=BANDS, drift=0.25):
+    """Settling time of every input step at each band (a share of the step), in seconds.
+
+    Returns one (rising, times) per step. Each time is where the output enters the band
+    around the input's level for good, so the curve holds the slew, any overshoot and the
+    tail alike. An output that falls short of the step, ends outside a band, or still
+    drifts by `drift` of the narrowest band over the last tenth of its window fails.
+    """
+    time, vin, vout = _checked(time, vin, vout)
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time is not increasing")
+    return [
+        (segment[0], _band_entries(time, vout, segment, bands, drift))
+        for segment in _segments(time, vin)
+    ]
 
 
 def settle_scores(time, vin, reference, candidate, bands=BANDS):
-    """Mean relative distance of a candidate's settling curve from the reference's, per edge."""
+    """Mean relative distance of a candidate's settling curve from the reference's, per edge.
+
+    A candidate edge that does not settle scores infinity, so that it is never chosen.
+    """
     ours = settle_curve(time, vin, reference, bands)
-    theirs = settle_curve(time, vin, candidate, bands)
-    if len(ours) != len(theirs):
-        raise FitError(f"{len(ours)} reference steps against {len(theirs)} candidate steps")
+    time, vin, candidate = _checked(time, vin, candidate)
+    segments = _segments(time, vin)
     scores = []
-    for (rising, reference_times), (_, candidate_times) in zip(ours, theirs):
+    for (rising, reference_times), segment in zip(ours, segments):
         reference_times = np.asarray(reference_times)
         if np.any(reference_times <= 0):
             raise FitError("reference settles in no time at some band")
-        distance = np.abs(np.asarray(candidate_times) - reference_times) / reference_times
+        try:
+            candidate_times = np.asarray(_band_entries(time, candidate, segment, bands, 0.25))
+        except FitError:
+            scores.append((rising, math.inf))
+            continue
+        distance = np.abs(candidate_times - reference_times) / reference_times
         scores.append((rising, float(np.mean(distance))))
     return scores
 
@@ -314,28 +398,33 @@ def settle_scores(time, vin, reference, candidate, bands=BANDS):
 def onset_scores(time, vin, reference, candidate, covered=0.7):
     """Mean distance of a candidate's output from the reference's while it slews, per edge.
 
-    The distance is a share of the step, taken from each input step until the
+    The distance is a share of the input step, taken from each input step until the
     reference has covered `covered` of it.
     """
     time, vin, reference, candidate = _checked(time, vin, reference, candidate)
     curves = settle_curve(time, vin, reference, bands=(1 - covered,))
-    middle = (vin.min() + vin.max()) / 2
-    above = vin > middle
-    firsts = np.flatnonzero(above[1:] != above[:-1]) + 1
     scores = []
-    for first, (rising, (settled,)) in zip(firsts, curves):
-        stop = np.searchsorted(time, time[first] + settled) + 1
-        size = abs(reference[stop - 1] - reference[first - 1])
-        distance = np.abs(candidate[first:stop] - reference[first:stop]) / max(size, 1e-12)
+    for segment, (rising, (settled,)) in zip(_segments(time, vin), curves):
+        _, start, first, _, before, level = segment
+        stop = np.searchsorted(time, start + settled) + 1
+        distance = np.abs(candidate[first:stop] - reference[first:stop]) / abs(level - before)
         scores.append((rising, float(np.mean(distance))))
     return scores
+
+
+def _score(scores, index, edge):
+    value = scores[edge][1]
+    if math.isnan(value) or value < 0:
+        raise FitError(f"candidate {index} has a garbled score at edge {edge}")
+    return value
 
 
 def best_per_edge(scores, rising):
     """Index of the lowest-scoring candidate at each edge, the first of equals.
 
     `scores` holds one list of (rising, score) per candidate, edge by edge, and
-    `rising` the direction that each edge must have.
+    `rising` the direction that each edge must have. An infinite score marks a
+    candidate that does not settle there.
     """
     if not scores:
         raise FitError("no candidates")
@@ -349,9 +438,9 @@ def best_per_edge(scores, rising):
                 )
             if edge_scores[edge][0] != direction:
                 raise FitError(f"candidate {index}: edge {edge} runs the wrong way")
-            if not math.isfinite(edge_scores[edge][1]):
-                raise FitError(f"candidate {index} has no finite score at edge {edge}")
-            values.append(edge_scores[edge][1])
+            values.append(_score(edge_scores, index, edge))
+        if not np.isfinite(values).any():
+            raise FitError(f"no candidate settles at edge {edge}")
         best.append(int(np.argmin(values)))
     return best
 
@@ -364,11 +453,90 @@ def best_total(scores):
     for index, edge_scores in enumerate(scores):
         if not edge_scores:
             raise FitError(f"candidate {index} has no edges")
-        total = sum(score for _, score in edge_scores)
-        if not math.isfinite(total):
-            raise FitError(f"candidate {index} has no finite score")
-        totals.append(total)
+        totals.append(sum(_score(edge_scores, index, edge) for edge in range(len(edge_scores))))
+    if not np.isfinite(totals).any():
+        raise FitError("no candidate settles at every edge")
     return int(np.argmin(totals))
+
+
+def grid_edges(choices):
+    """The chosen values that sit on an end of their search grid, as text.
+
+    `choices` holds (name, value, grid). A grid that starts at zero starts at a bound
+    (a share of zero is no effect at all), so only its largest end counts.
+    """
+    found = []
+    for name, value, grid in choices:
+        low, high = min(grid), max(grid)
+        if value == high or (value == low and low != 0):
+            found.append(f"{name} = {value:g} (grid {low:g} to {high:g})")
+    return found
+
+
+def _extrapolated(where, values, row, column, down, across):
+    """A missing neighbour's score, carried on from the two cells before it on either axis.
+
+    It is never taken as better than the cell next to it, so that noise near the end
+    of a grid does not make the outside look good.
+    """
+    lines = []
+    if across:
+        lines.append(((row + down, column), (row + down, column - across)))
+    if down:
+        lines.append(((row, column + across), (row - down, column + across)))
+    for near, far in lines:
+        if near in where and far in where:
+            near, far = values[where[near]], values[where[far]]
+            return max(near, 2 * near - far)
+    return values[where[(row, column)]]
+
+
+def best_region(positions, values):
+    """The grid position whose neighbourhood scores lowest, and the best candidate in it.
+
+    `positions` holds the (row, column) of each candidate on a grid that may have holes,
+    and `values` its score. A neighbourhood is a position and the eight around it, scored
+    by its mean, so one lucky candidate among poor ones does not win. A neighbour that
+    the grid lacks is extrapolated along the grid from the two cells before it, so that
+    a position at the end of the grid gains nothing from its missing side. Returns the
+    centre's index and the index of the lowest score around it, the first of equals in
+    each case. An infinite score rules out its neighbourhoods.
+    """
+    if not positions or len(positions) != len(values):
+        raise FitError(f"{len(positions)} grid positions against {len(values)} scores")
+    where = {tuple(position): index for index, position in enumerate(positions)}
+    if len(where) != len(positions):
+        raise FitError("two candidates share a grid position")
+    values = [float(value) for value in values]
+    if any(math.isnan(value) or value < 0 for value in values):
+        raise FitError("garbled score on the grid")
+
+    steps = [(row, column) for row in (-1, 0, 1) for column in (-1, 0, 1)]
+    means, around = [], []
+    for (row, column), value in zip(positions, values):
+        total, members = 0.0, []
+        for down, across in steps:
+            index = where.get((row + down, column + across))
+            if index is not None:
+                total += values[index]
+                members.append(index)
+                continue
+            total += _extrapolated(where, values, row, column, down, across)
+        means.append(total / len(steps) if math.isfinite(total) else math.inf)
+        around.append(members)
+    if not np.isfinite(means).any():
+        raise FitError("no neighbourhood on the grid settles throughout")
+    centre = int(np.argmin(means))
+    best = min(around[centre], key=lambda index: (values[index], index))
+    return centre, best
+
+
+def bracketed(position, positions):
+    """Whether a grid position has a neighbour on both sides of both axes."""
+    row, column = position
+    present = set(positions)
+    sides = ((row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1))
+    return all(side in present for side in sides)
 
 
 # agreement

@@ -9,6 +9,10 @@ class MeasureError(Exception):
     """A measurement cannot be decided from the record it was given."""
 
 
+class OffLevel(MeasureError):
+    """An output ends outside the settling band around its input's level."""
+
+
 # input checks
 
 def _arrays(*arrays, minimum=2):
@@ -158,11 +162,12 @@ class Step:
     slew: float
 
 
-def steps(time, vin, vout, fraction=1e-3, flat=1e-4):
+def steps(time, vin, vout, fraction=1e-3, flat=1e-4, drift=0.25):
     """Settling time (s) and 20-80 % slew rate (V/s) of every input step.
 
-    The settling band is `fraction` of the input step. An input sample within
-    `flat` of the step from a level is taken as still on that level.
+    The output settles against the input's level after the step, which is where a
+    buffer must end, with a band of `fraction` of the input step. An input sample
+    within `flat` of the step from a level is taken as still on that level.
     """
     time, vin, vout = _arrays(time, vin, vout)
     _increasing(time, "time", strict=False)
@@ -198,24 +203,43 @@ def steps(time, vin, vout, fraction=1e-3, flat=1e-4):
         if middle is None:
             raise MeasureError(f"input step at {time[crossing]:g} s has no middle crossing")
         middle = middle[0]
+        window = time[end] - middle
+        band = fraction * abs(size)
+        initial, final = vout[start], vout[end]
+        swing = final - initial
+
+        # the output must cover the step and end on the input's level
+        if swing * np.sign(size) < 0.5 * abs(size):
+            raise MeasureError(
+                f"output does not follow the input step at {middle:g} s: it moves "
+                f"{1000 * swing:.4g} mV for a step of {1000 * size:.4g} mV"
+            )
+        if abs(final - after) > band:
+            raise OffLevel(
+                f"output ends {1000 * (final - after):+.4g} mV off the input level of "
+                f"{after:g} V after the step at {middle:g} s, outside the "
+                f"{100 * fraction:g} % band of {1000 * band:.4g} mV"
+            )
 
         # settling
-        final = vout[end]
-        band = fraction * abs(size)
-        error = np.abs(vout[:end + 1] - final)
+        error = np.abs(vout[:end + 1] - after)
         exit_time = _band_exit(time, error, band, start)
         settle = 0.0 if exit_time is None else max(0.0, exit_time - middle)
-        if settle > 0.9 * (time[end] - middle):
+        if settle > 0.9 * window:
             raise MeasureError(
                 f"output does not settle after the step at {middle:g} s before "
                 f"{time[end]:g} s (last {100 * fraction:g} % band exit at {exit_time:g} s)"
             )
+        last = np.flatnonzero(time[:end + 1] >= time[end] - 0.1 * window)
+        moved = np.ptp(vout[last])
+        if moved > drift * band:
+            raise MeasureError(
+                f"output still drifts by {1000 * moved:.4g} mV in the last tenth of the "
+                f"window after the step at {middle:g} s, more than {100 * drift:g} % of "
+                f"the {1000 * band:.4g} mV band"
+            )
 
         # slew
-        initial = vout[start]
-        swing = final - initial
-        if swing == 0 or (swing > 0) != rising:
-            raise MeasureError(f"output does not follow the input step at {middle:g} s")
         low = _cross(time, vout, initial + 0.2 * swing, rising, start, end)
         high = None if low is None else _cross(
             time, vout, initial + 0.8 * swing, rising, low[1], end

@@ -137,12 +137,31 @@ def compared_levels():
     return (0.35, 1.35, 0.35)
 
 
+def holdout_levels(vdd):
+    """Steps that no fit uses: 0.2 V about mid-rail, and 0.2 V to VDD-0.2 V."""
+    middle = vdd / 2
+    return [
+        (round(middle - 0.1, 4), round(middle + 0.1, 4), round(middle - 0.1, 4)),
+        (0.2, round(vdd - 0.2, 4), 0.2),
+    ]
+
+
 def fit_levels(vdd):
-    """Two full-range steps for the slew fit, each edge ending ROOM_A or ROOM_B from a rail."""
+    """Two full-range steps for the slew dynamics, each edge ending ROOM_A or ROOM_B from a rail."""
     return (
         ROOM_A, round(vdd - ROOM_A, 4), ROOM_A,
         ROOM_B, round(vdd - ROOM_B, 4), ROOM_B,
     )
+
+
+def slew_levels(vdd):
+    """Steps for the slew tables: from each rail to 0.1 V past mid-rail and to the other rail.
+
+    An edge rates a level only after its fast start and while the input still leads, so
+    the levels next to the table's ends need edges that start at a rail.
+    """
+    middle = vdd / 2
+    return (0.0, round(middle + 0.1, 4), 0.0, vdd, round(middle - 0.1, 4), vdd, 0.0)
 
 
 def step_deck(top, vdd, name, copies, osdi=False):
@@ -195,13 +214,46 @@ def candidates_deck(top, vdd, parameters, candidates, name):
 
 
 # Candidates run from the weakest effect up, since the first of equal scores wins.
-ONSET_SHARES = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6)
-ONSET_TIMES = (3e-9, 5e-9, 8e-9, 12e-9, 18e-9)
-RECOVERY_SHARES = (0, 0.1, 0.2, 0.4, 0.7, 1, 2, 4, 8, 16, 32)
-RECOVERY_TIMES = (3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9, 40e-9, 60e-9)
+ONSET_SHARES = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8)
+ONSET_TIMES = (2e-9, 3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9)
+
+# Recovery candidates form a grid of holds (rows) and time constants (columns). A share
+# below one holds part of the slew current and lets it decay. A delay d holds all of it
+# for about d and then lets go, which takes the share exp(d/tau); pairs whose share would
+# pass exp(LONGEST_HOLD) are left out, so the grid has a cut corner at long holds and
+# short time constants.
+RECOVERY_SHARES = (0, 0.25, 0.5)
+RECOVERY_DELAYS = (4e-9, 8e-9, 12e-9, 17e-9, 23e-9, 30e-9, 40e-9, 52e-9, 67e-9, 85e-9, 110e-9)
+RECOVERY_TIMES = (0.7e-9, 1e-9, 1.5e-9, 2.5e-9, 4e-9, 6e-9, 9e-9, 14e-9, 21e-9, 32e-9, 48e-9)
+LONGEST_HOLD = 24
 
 # the fit steps' edges in order, each setting its own recovery parameters
 EDGES = ("rise_a", "fall_a", "rise_b", "fall_b")
+
+
+def recovery_grid():
+    """Grid position (row, column) and (share, time constant) of every recovery candidate.
+
+    Row 0 is no hold at all, where the time constant has no effect, so the whole row
+    is one candidate.
+    """
+    cells = {}
+    for row, share in enumerate(RECOVERY_SHARES):
+        for column, tau in enumerate(RECOVERY_TIMES):
+            cells[(row, column)] = (share, tau) if share else (0.0, RECOVERY_TIMES[0])
+    for row, delay in enumerate(RECOVERY_DELAYS, start=len(RECOVERY_SHARES)):
+        for column, tau in enumerate(RECOVERY_TIMES):
+            if delay / tau <= LONGEST_HOLD * (1 + 1e-9):
+                cells[(row, column)] = (math.exp(delay / tau), tau)
+    return cells
+
+
+def recovery_name(position):
+    row, column = position
+    tau = f"tau {RECOVERY_TIMES[column] * 1e9:g} ns"
+    if row < len(RECOVERY_SHARES):
+        return f"share {RECOVERY_SHARES[row]:g}, {tau}"
+    return f"delay {RECOVERY_DELAYS[row - len(RECOVERY_SHARES)] * 1e9:g} ns, {tau}"
 
 
 def try_candidates(folder, top, vdd, parameters, candidates, name, score):
@@ -221,30 +273,75 @@ def try_candidates(folder, top, vdd, parameters, candidates, name, score):
     ]
 
 
+def choose_onset(candidates, scores):
+    """The candidate with the lowest total score, which must lie inside the onset grid."""
+    chosen = dict(candidates[fit.best_total(scores)])
+    choices = [("j_onset", chosen["j_onset"], ONSET_SHARES)]
+    if chosen["j_onset"] != 0:
+        choices.append(("tau_onset", chosen["tau_onset"], ONSET_TIMES))
+    found = fit.grid_edges(choices)
+    if found:
+        raise FitError(
+            "onset fit chose the end of its search grid, so the best value may lie beyond "
+            f"it: {', '.join(found)}"
+        )
+    return chosen
+
+
+def recovery_candidates(chosen):
+    """The distinct recovery candidates, each edge set alike, and each grid cell's candidate."""
+    cells = recovery_grid()
+    pairs = list(dict.fromkeys(cells.values()))
+    candidates = []
+    for share, tau in pairs:
+        values = dict(chosen)
+        for edge in EDGES:
+            values[f"k_{edge}"] = share
+            values[f"tau_{edge}"] = tau
+        candidates.append(values)
+    return candidates, {position: pairs.index(pair) for position, pair in cells.items()}
+
+
+def choose_recovery(chosen, candidates, cells, scores):
+    """Each fit edge's recovery share and time constant, from its best region of the grid.
+
+    The region's centre must have grid neighbours on all four sides, or else the best
+    region may lie beyond the grid. A centre with no hold at all sits on a bound instead.
+    """
+    chosen = dict(chosen)
+    positions = list(cells)
+    directions = [edge.startswith("rise") for edge in EDGES]
+    for edge, (name, rising) in enumerate(zip(EDGES, directions)):
+        values = []
+        for position in positions:
+            index = cells[position]
+            if len(scores[index]) != len(EDGES) or scores[index][edge][0] != rising:
+                raise FitError(f"recovery candidate {index} does not score edge {name}")
+            values.append(scores[index][edge][1])
+        centre, best = fit.best_region(positions, values)
+        if positions[centre][0] != 0 and not fit.bracketed(positions[centre], positions):
+            raise FitError(
+                f"recovery fit of {name} chose a region at the end of its search grid "
+                f"({recovery_name(positions[centre])}), so the best value may lie beyond it"
+            )
+        chosen[f"k_{name}"] = candidates[cells[positions[best]]][f"k_{name}"]
+        chosen[f"tau_{name}"] = candidates[cells[positions[best]]][f"tau_{name}"]
+    return chosen
+
+
 def fit_slew_dynamics(folder, top, vdd, parameters):
     """Slew onset of both directions, then slew recovery at each fit edge."""
     candidates = [
         {"j_onset": share, "tau_onset": tau} for share in ONSET_SHARES for tau in ONSET_TIMES
     ]
     scores = try_candidates(folder, top, vdd, parameters, candidates, "onset", fit.onset_scores)
-    chosen = dict(candidates[fit.best_total(scores)])
+    chosen = choose_onset(candidates, scores)
 
-    candidates = []
-    for share in RECOVERY_SHARES:
-        for tau in RECOVERY_TIMES:
-            values = dict(chosen)
-            for edge in EDGES:
-                values[f"k_{edge}"] = share
-                values[f"tau_{edge}"] = tau
-            candidates.append(values)
+    candidates, cells = recovery_candidates(chosen)
     scores = try_candidates(
         folder, top, vdd, parameters, candidates, "recovery", fit.settle_scores
     )
-    directions = [edge.startswith("rise") for edge in EDGES]
-    for edge, best in zip(EDGES, fit.best_per_edge(scores, directions)):
-        chosen[f"k_{edge}"] = candidates[best][f"k_{edge}"]
-        chosen[f"tau_{edge}"] = candidates[best][f"tau_{edge}"]
-    return chosen
+    return choose_recovery(chosen, candidates, cells, scores)
 
 
 # model card
@@ -279,14 +376,14 @@ def extract(folder, vdd):
     rails = wrdata.read_one(folder / "swing.dat", columns=("vin", "vout"))
     loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
     admittance = wrdata.read_one(folder / "input.dat", scale="frequency", columns=("yre", "yim"))
-    step_time, step_vin, step_vout = edge_record(folder / "fit_step.dat")
+    slew_time, slew_vin, slew_vout = edge_record(folder / "slew_step.dat")
 
     open_loop = fit.open_loop(loop.scale, loop["lre"], loop["lim"])
     vin, vout = dc["vin"], dc["vout"]
     low, high, offsets = fit.offset_table(vin, vout, vdd, open_loop.a0)
     swing_low, swing_high = fit.swing(rails["vin"], rails["vout"], vdd)
     rise, fall = fit.slew_table(
-        step_time, step_vin, step_vout, fit.grid(low, high, fit.SLEW_POINTS)
+        slew_time, slew_vin, slew_vout, fit.grid(low, high, fit.SLEW_POINTS)
     )
     iq = float(np.interp(vdd / 2, vin, dc["isupply"]))
     iin = float(np.interp(vdd / 2, vin, dc["iin"]))
@@ -318,7 +415,50 @@ def settle_steps(path, index=0):
     try:
         return measure.steps(*edge_record(path, index))
     except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
+        raise type(error)(f"{path}: {error}") from None
+
+
+def compared_deck(top, vdd, name, device, osdi=False):
+    return step_deck(top, vdd, name, [(compared_levels(), device)], osdi=osdi)
+
+
+def holdout_deck(top, vdd, name, device, osdi=False):
+    copies = [(levels, device) for levels in holdout_levels(vdd)]
+    return step_deck(top, vdd, name, copies, osdi=osdi)
+
+
+def transistor_records(folder, top, vdd):
+    simulate(folder, "dc", dc_deck(top, vdd))
+    simulate(folder, "loop", loop_deck(top, vdd))
+    for name, levels in (("fit_step", fit_levels(vdd)), ("slew_step", slew_levels(vdd))):
+        simulate(folder, name, step_deck(top, vdd, name, [(levels, transistors)]))
+    simulate(folder, "step_transistors", compared_deck(top, vdd, "step_transistors", transistors))
+    name = "holdout_transistors"
+    simulate(folder, name, holdout_deck(top, vdd, name, transistors))
+
+
+def agreement(folder, vdd, open_loop):
+    """Figures of the model against the transistors, on the compared and the held-out steps."""
+    reference = settle_steps(folder / "step_transistors.dat")
+    fitted = settle_steps(folder / "step_model.dat")
+    held_reference, held_fitted = [], []
+    for index in range(len(holdout_levels(vdd))):
+        held_reference += settle_steps(folder / "holdout_transistors.dat", index)
+        held_fitted += settle_steps(folder / "holdout_model.dat", index)
+    unity, margin = fit.margin(open_loop)
+
+    figures = [("settle_err_pct", fit.settle_error_pct(reference, fitted))]
+    figures += [("tran_settle_ns", step.settle * 1e9) for step in reference]
+    figures += [("model_settle_ns", step.settle * 1e9) for step in fitted]
+    figures.append(("holdout_err_pct", fit.settle_error_pct(held_reference, held_fitted)))
+    figures += [("holdout_tran_settle_ns", step.settle * 1e9) for step in held_reference]
+    figures += [("holdout_model_settle_ns", step.settle * 1e9) for step in held_fitted]
+    figures += [
+        ("pm_deg", margin),
+        ("ugf_mhz", unity / 1e6),
+        ("fit_residual", open_loop.residual),
+    ]
+    return figures
 
 
 def run(environ):
@@ -327,39 +467,17 @@ def run(environ):
     if not OSDI.is_file():
         raise SetupError(f"compiled model {OSDI} is missing (make model)")
     top = transistor_top(environ)
+    transistor_records(folder, top, vdd)
 
-    # transistor records
-    simulate(folder, "dc", dc_deck(top, vdd))
-    simulate(folder, "loop", loop_deck(top, vdd))
-    simulate(folder, "fit_step", step_deck(top, vdd, "fit_step", [(fit_levels(vdd), transistors)]))
-    simulate(
-        folder, "step_transistors",
-        step_deck(top, vdd, "step_transistors", [(compared_levels(), transistors)]),
-    )
-
-    # fit, then the model on the same step
+    # fit, then the model on the compared and the held-out steps
     parameters, open_loop = extract(folder, vdd)
     parameters.update(fit_slew_dynamics(folder, top, vdd, parameters))
     (folder / "zaro_fit.mod").write_text(card(parameters))
     model_top = top + f".include {folder / 'zaro_fit.mod'}\n"
-    simulate(
-        folder, "step_model",
-        step_deck(model_top, vdd, "step_model", [(compared_levels(), model("zaro_fit"))], osdi=True),
-    )
-
-    reference = settle_steps(folder / "step_transistors.dat")
-    fitted = settle_steps(folder / "step_model.dat")
-    unity, margin = fit.margin(open_loop)
-
-    figures = [("settle_err_pct", fit.settle_error_pct(reference, fitted))]
-    figures += [("tran_settle_ns", step.settle * 1e9) for step in reference]
-    figures += [("model_settle_ns", step.settle * 1e9) for step in fitted]
-    figures += [
-        ("pm_deg", margin),
-        ("ugf_mhz", unity / 1e6),
-        ("fit_residual", open_loop.residual),
-    ]
-    return figures
+    device = model("zaro_fit")
+    simulate(folder, "step_model", compared_deck(model_top, vdd, "step_model", device, True))
+    simulate(folder, "holdout_model", holdout_deck(model_top, vdd, "holdout_model", device, True))
+    return agreement(folder, vdd, open_loop)
 
 
 def main(environ=None, out=None, err=None):

@@ -12,6 +12,7 @@ from zaro.measure import MeasureError
 from zaro.wrdata import DataError
 
 WINDOWS = 8
+OFFSET_STEP = 0.025
 
 
 class SetupError(Exception):
@@ -38,6 +39,12 @@ def offset(folder, vdd):
         raise MeasureError(
             f"{path}: sweep covers {vin.min():g} to {vin.max():g} V, "
             f"not {low:g} to {high:g} V"
+        )
+    needed = int(round((high - low) / OFFSET_STEP)) + 1
+    if len(vin) < needed:
+        raise MeasureError(
+            f"{path}: sweep has {len(vin)} points, at least {needed} needed for "
+            f"{1000 * OFFSET_STEP:g} mV steps from {low:g} to {high:g} V"
         )
 
     offsets = measure.offset_mv(vin, block["vout"])

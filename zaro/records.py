@@ -13,7 +13,7 @@ import numpy as np
 
 from zaro import measure, wrdata
 from zaro.fit import FitError
-from zaro.measure import MeasureError
+from zaro.measure import MeasureError, OffLevel
 from zaro.model import OSDI, SimulationError, control, model, settle_steps, simulate, step_deck
 from zaro.wrdata import DataError
 
@@ -99,15 +99,23 @@ def sampled_errors(path, vdd):
 
 
 def step_settling(path):
-    """0.1 % settling time (s) of the rising and falling step of every size."""
+    """0.1 % settling time (s) of the rising and falling step of every size.
+
+    The output settles against the input, so a step whose 0.1 % band is narrower than
+    the model's own offset has no settling time. It is kept as None with the reason.
+    """
     results = []
     for index, size in enumerate(STEP_SIZES):
-        steps = settle_steps(path, index)
+        try:
+            steps = settle_steps(path, index)
+        except OffLevel as error:
+            results.append((size, None, None, str(error)))
+            continue
         rise = [step.settle for step in steps if step.rising]
         fall = [step.settle for step in steps if not step.rising]
         if len(rise) != 1 or len(fall) != 1:
             raise MeasureError(f"{path}: step of {size} V has no single rising and falling edge")
-        results.append((size, rise[0], fall[0]))
+        results.append((size, rise[0], fall[0], ""))
     return results
 
 
@@ -146,17 +154,25 @@ def page(results, command):
         "## Settling against step size",
         "",
         "Steps centred on mid-rail from a 50 ohm source into the sampling switch and 4 pF,",
-        "0.1 % settling in ns, rising / falling.",
+        "0.1 % settling against the input level in ns, rising / falling.",
         "",
         "| step (V) | " + " | ".join(results) + " |",
         "|---|" + "---|" * len(results),
     ]
+    misses = []
     for row, size in enumerate(STEP_SIZES):
         cells = []
-        for result in results.values():
-            _, rise, fall = result["steps"][row]
-            cells.append(f"{rise * 1e9:.0f} / {fall * 1e9:.0f}")
+        for corner, result in results.items():
+            _, rise, fall, reason = result["steps"][row]
+            if rise is None:
+                cells.append("none")
+                misses.append(f"- {corner}, {size:g} V: {reason}")
+            else:
+                cells.append(f"{rise * 1e9:.0f} / {fall * 1e9:.0f}")
         lines.append(f"| {size:g} | " + " | ".join(cells) + " |")
+    if misses:
+        lines += ["", "Steps marked none have no 0.1 % settling time against the input:", ""]
+        lines += misses
     return "\n".join(lines) + "\n"
 
 

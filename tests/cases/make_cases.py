@@ -33,9 +33,9 @@ def loop_blocks(loops):
 # offset and mismatch
 
 def offset_sweep(offset_mv, nxd, pxd):
-    vin = np.round(0.15 + 0.1 * np.arange(16), 6)
+    vin = np.round(0.15 + 0.025 * np.arange(61), 6)
     vout = vin + 1e-3 * offset_mv(vin)
-    nx, px = np.zeros(16), np.zeros(16)
+    nx, px = np.zeros(61), np.zeros(61)
     for index, value in nxd.items():
         nx[index] = value
     for index, value in pxd.items():
@@ -45,14 +45,14 @@ def offset_sweep(offset_mv, nxd, pxd):
 
 def offset():
     return offset_sweep(lambda vin: 0.4 + 2 * (vin - 0.9) ** 2,
-                        {3: -4.2e-3, 10: 3.1e-3}, {2: -1e-3, 12: 2.5e-3})
+                        {12: -4.2e-3, 40: 3.1e-3}, {8: -1e-3, 48: 2.5e-3})
 
 
 def offset_both_signs():
     # +0.3 mV at 0.15 V down to -0.5 mV at 1.65 V, and the largest difference
     # voltages now come after the smaller ones of the other sign
     return offset_sweep(lambda vin: 0.3 - 0.8 * (vin - 0.15) / 1.5,
-                        {3: 3.1e-3, 10: -4.2e-3}, {2: 2.5e-3, 12: -1e-3})
+                        {12: 3.1e-3, 40: -4.2e-3}, {8: 2.5e-3, 48: -1e-3})
 
 
 def mismatch():
@@ -143,6 +143,76 @@ def function_injection():
     return ["time", "vin", "vcap", "phi"], [tuple(np.array(column) for column in zip(*rows))]
 
 
+# model bench records at 1.8 V
+
+MODEL_LOOP = (1e5, 100.0, 30e6, -80e6)
+SLEW_LEVELS = (0.0, 1.0, 0.0, 1.8, 0.8, 1.8, 0.0)
+
+
+def model_offset(vin):
+    return 0.1e-3 + 0.2e-3 * (vin - 0.9)
+
+
+def model_dc():
+    """The offset table's eleven points, with the loop's own gain error on the output."""
+    vin = np.round(0.15 + 0.15 * np.arange(11), 6)
+    a0 = MODEL_LOOP[0]
+    vout = (vin + model_offset(vin) + 0.9 / a0) / (1 + 1 / a0)
+    isupply = 320e-6 + 10e-6 * (vin - 0.9) ** 2
+    return ["v-sweep", "vin", "vout", "isupply", "iin"], [
+        (vin, vin, vout, isupply, np.full(11, 2e-12))
+    ]
+
+
+def model_swing():
+    vin = np.array([0.0, 1.8])
+    return ["v-sweep", "vin", "vout"], [(vin, vin, np.array([0.012, 1.77]))]
+
+
+def model_loop():
+    """Two poles and a right half-plane zero, ten points per decade from 0.01 Hz to 1 GHz."""
+    a0, fp1, fp2, fz = MODEL_LOOP
+    frequency = 10 ** (np.arange(-20, 91) / 10)
+    s = 1j * frequency
+    gain = a0 * (1 + s / fz) / ((1 + s / fp1) * (1 + s / fp2))
+    return ["frequency", "lre", "lim"], [(frequency, gain.real, gain.imag)]
+
+
+def model_input():
+    frequency = np.array([1e6])
+    admittance = 2 * math.pi * frequency * 0.1e-12
+    return ["frequency", "yre", "yim"], [(frequency, np.zeros(1), admittance)]
+
+
+def slew_rise(level):
+    return 5e6 + 4e6 * level
+
+
+def slew_fall(level):
+    return 9e6 - 3e6 * level
+
+
+def slewed(start, target, elapsed):
+    """Output that slews from `start` at slew_rise or slew_fall of its own level to `target`."""
+    if target > start:
+        value = (start + 5e6 / 4e6) * np.exp(4e6 * elapsed) - 5e6 / 4e6
+        return np.minimum(value, target)
+    value = (start - 9e6 / 3e6) * np.exp(3e6 * elapsed) + 9e6 / 3e6
+    return np.maximum(value, target)
+
+
+def model_slew():
+    """The slew steps, each level held 1 us behind a 1 ns input edge, 1 ns samples while slewing."""
+    times, inputs, outputs = [0.0], [SLEW_LEVELS[0]], [SLEW_LEVELS[0]]
+    for slot, (before, after) in enumerate(zip(SLEW_LEVELS, SLEW_LEVELS[1:]), start=1):
+        elapsed = np.concatenate([1e-9 * np.arange(401), 450e-9 + 50e-9 * np.arange(11)])
+        times += list(slot * 1e-6 + elapsed)
+        inputs += [before] + [after] * (len(elapsed) - 1)
+        outputs += list(slewed(before, after, elapsed))
+    columns = (np.array(times), np.array(inputs), np.array(outputs))
+    return ["time", "v(source0)", "v(out0)"], [columns]
+
+
 CASES = {
     "offset.dat": offset,
     "mismatch.dat": mismatch,
@@ -154,6 +224,11 @@ CASES = {
     "function.dat": function,
     "offset_both_signs/offset.dat": offset_both_signs,
     "function_injection/function.dat": function_injection,
+    "model/dc.dat": model_dc,
+    "model/swing.dat": model_swing,
+    "model/loop.dat": model_loop,
+    "model/input.dat": model_input,
+    "model/slew_step.dat": model_slew,
 }
 
 

@@ -123,9 +123,8 @@ signoff sim signoff/zaro.toml loop --corner ff_hot --schematic   # on the schema
 Other targets: `make layout` draws the five leaves and the core into `build/layout/`, `make
 layout_plot` writes `doc/plots/zaro_core_layout.png`, `make model` compiles the Verilog-A
 model to `build/model/zaro.osdi`, `make plots` remakes the curves in `doc/plots/` at tt,
-`make records` fits the model at the three corners and writes `doc/model_records.md`, `make
-crossings` runs each block's shortest bench at the crossings, and `make schematics` retypes
-the three leaves that are written from a device table.
+`make records` fits the model at the three corners and writes `doc/model_records.md`, and `make
+crossings` runs each block's shortest bench at the crossings.
 
 To use the model in a deck of your own, load it with `pre_osdi build/model/zaro.osdi` in the
 control block, include a fitted card (`zaro_fit.mod` in the model bench's run folder, for
@@ -136,7 +135,7 @@ example `build/signoff/zaro/spec/model/tt/zaro_fit.mod`), and place the op amp a
 
 | Path | Contents |
 |---|---|
-| `cells/` | the six leaf cells as xschem schematics; `zaro_input`, `zaro_summing` and `zaro_output` are drawn by hand, `zaro_bias`, `zaro_boost_a` and `zaro_boost_b` are typed out by the script of the same name from its device table |
+| `cells/` | the six leaf cells as xschem schematics, all drawn by hand |
 | `spice/` | `zaro_core` (the five drawn leaves and the wires between them), `zaro_opamp` (bias generator, core and the wires between them) and `zaro_buffer`, hand-written |
 | `layout/` | Magic Tcl scripts that draw each leaf from the kit's device generators and place and wire them into `zaro_core`, with their shared procedures in `lib.tcl` |
 | `benches/` | one ngspice deck per bench, and the ADC sampling switch |

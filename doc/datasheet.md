@@ -108,11 +108,17 @@ order of zaro_opamp, and the buffer ties inn to out. It holds:
 The model bench (`python3 -m zaro.model`, bench model of `signoff/zaro.toml`) fits every
 parameter at the corner that it runs: a unity-gain DC sweep for the offset table, the output
 range and the currents, the loop gain at mid-rail from 0.01 Hz to 1 GHz for the poles and
-zero, and two full-range steps (0.35 V to VDD-0.35 V and 0.6 V to VDD-0.6 V) for the slew
-tables, the onset and the recovery. The last two are chosen by running one model copy for
-each candidate against the transistors' steps. The fitted card is `zaro_fit.mod` in the
-bench's run folder. The model and the transistors then take the same 0.35 V to 1.35 V step
-and back into the sampling capacitor.
+zero, six steps for the slew tables, and two full-range steps (0.35 V to VDD-0.35 V and
+0.6 V to VDD-0.6 V) for the onset and the recovery. A slew rate is read where an edge's
+output passes a table level after covering 30% of its step, with the input still leading by
+more than 0.2 V. So the slew steps run from rail to rail and from each rail to 0.1 V past
+mid-rail, and they rate the five inner levels of each direction (the bench fails with
+fewer). The two end levels, 0.15 V and VDD-0.15 V, lie within the overdrive of one rail and
+within the first 30% of an edge from the other, so they take the rate of their neighbour.
+The onset and the recovery are chosen by running one model copy for each candidate against
+the transistors' steps. The fitted card is `zaro_fit.mod` in the bench's run folder. The
+model and the transistors then take the same 0.35 V to 1.35 V step and back into the
+sampling capacitor.
 
 | Figure (release run) | tt | ss_cold | ff_hot |
 |---|---|---|---|

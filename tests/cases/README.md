@@ -16,13 +16,15 @@ added to the script, never typed into a file.
 
 | File | Content |
 |---|---|
-| `offset.dat` | 16 points from 0.15 V to 1.65 V, offset 0.4 mV + 2 mV/V² (vin - 0.9 V)², a few nonzero nxd and pxd values |
+| `offset.dat` | 61 points from 0.15 V to 1.65 V in 25 mV steps, as the offset bench sweeps at 1.8 V, offset 0.4 mV + 2 mV/V² (vin - 0.9 V)², a few nonzero nxd and pxd values |
 | `offset_both_signs/offset.dat` | same sweep, offset falling linearly from +0.3 mV to -0.5 mV, largest nxd and pxd differences after the smaller ones of the other sign |
 | `mismatch.dat` | three levels out of order, offsets -0.8, 1.2 and 2.5 mV |
 | `startup_1us.dat`, `startup_20us.dat` | supply ramps of 1 us and 20 us to 1.8 V with vin at 0.9 V. The output reaches vin at 1.4 us in the first, and comes within 0.3 mV of it at 12 us, before the ramp ends, in the second |
 | `cascode_a.dat`, `cascode_b.dat`, `cascode_servo.dat` | one- and two-pole loop gains at levels 0.3 V and 1.5 V, four points per decade from 1 kHz to 1 GHz |
 | `function.dat` | eight sampling windows that track with 5 ns for 39 ns, phi switching in one sample |
 | `function_injection/function.dat` | the same windows with phi falling through 1.71, 1.26 and 0.54 V and a 1 mV charge step on vcap once phi is below 90 % of VDD |
+| `model/dc.dat`, `model/swing.dat`, `model/loop.dat`, `model/input.dat` | the model bench's records at 1.8 V: offset 0.1 mV + 0.2 mV/V (vin - 0.9 V) on eleven points from 0.15 V to 1.65 V with the loop's own gain error on vout, supply current 320 uA at mid-rail, input current 2 pA, output 12 mV and 30 mV from the rails, a loop gain of 1e5 with poles at 100 Hz and 30 MHz and a right half-plane zero at 80 MHz (ten points per decade from 0.01 Hz to 1 GHz), and 0.1 pF at the input |
+| `model/slew_step.dat` | the model bench's slew steps at 1.8 V (0, 1.0, 0, 1.8, 0.8, 1.8 and 0 V, 1 us each), the output rising at 5 + 4 vout V/us and falling at 9 - 3 vout V/us |
 
 ## Recorded files
 
