@@ -70,7 +70,7 @@ test: netlists layout model $(VENV)/ready
 
 # Each block's shortest bench at the crossings of the ranges in the Zaro specification, on the
 # extracted core. Outside CI; the results are recorded in doc/crossings.md.
-CROSSINGS := ss_hot,ff_cold_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
+CROSSINGS := ss_hot,ff_cold_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high,tt_rc_low,tt_rc_high
 CROSSING_BENCHES := startup offset cascode saturation gain loop
 crossings: netlists layout $(VENV)/ready
 	$(RUN) signoff sim signoff/zaro_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out build/signoff/crossings

@@ -305,3 +305,106 @@ proc layout::finish {{flat 1}} {
     close $handle
     puts "wrote $path"
 }
+
+# Two small sets of short hands, each shared by two leaves: wiring by columns for the
+# summing stage and Boost B, rows of units for the input stage and Boost A. A leaf
+# imports the set it uses.
+namespace eval layout::columns {
+    namespace export *
+    proc m1 {args} {layout::path metal1 0.26 {*}$args}
+    proc m2 {args} {layout::path metal2 0.4 {*}$args}
+    proc v1 {x y} {layout::via metal1 metal2 $x $y}
+    proc col {device index} {lindex [dict get $device columns] $index 0}
+    proc straps {device args} {foreach {kind y} $args {layout::strap $device $kind $y}}
+
+    # Path with a via at each end
+    proc hop {layer args} {
+        v1 {*}[lrange $args 0 1]
+        $layer {*}$args
+        v1 {*}[lrange $args end-1 end]
+    }
+
+    # Wire of several legs, each leg in one metal and starting where the last ended,
+    # with a via at every change of metal
+    proc route {args} {
+        set last {}
+        foreach {layer points} $args {
+            if {$last ne ""} {
+                v1 {*}$last
+                set points [concat $last $points]
+            }
+            $layer {*}$points
+            set last [lrange $points end-1 end]
+        }
+    }
+
+    # Gate contacts joined in metal1; returns a y for a via clear of the column ends
+    proc gate {device} {
+        set y [dict get $device top]
+        m1 [expr {[col $device 0] + 0.3}] $y [expr {[col $device end] - 0.3}] $y
+        lassign [lindex [dict get $device columns] 0] - bottom top
+        return [expr {$y > $top ? $y + 0.1 : $y - 0.1}]
+    }
+
+    # Column joined to the gate (diodes, dummies)
+    proc to_gate {device index} {
+        lassign [lindex [dict get $device columns] $index] x bottom top
+        set y [dict get $device top]
+        lassign [dict get $device box] left - right
+        m1 $x [expr {$y > $top ? $top : $bottom}] $x $y [expr {($left + $right) / 2}] $y
+    }
+
+    # Dummy with gate and both columns tied, the outer column stubbed to a ring at x.
+    # A ring's metal1 lies along its outer edge only, so stubs reach that far.
+    proc dummy {device outer x} {
+        to_gate $device $outer
+        lassign [lindex [dict get $device columns] 0] - bottom top
+        set far [expr {[dict get $device top] > $top ? $bottom : $top}]
+        m1 [col $device 0] $far [col $device 1] $far
+        m1 [col $device $outer] [expr {($bottom + $top) / 2}] $x [expr {($bottom + $top) / 2}]
+    }
+}
+
+namespace eval layout::rows {
+    namespace export *
+    # Dummy under a sheet of metal1, so drain, gate and source take the net it touches
+    proc dummy {model x y args} {
+        global dummies
+        set device [layout::device dummy_[incr dummies] $model $x $y {*}$args]
+        layout::rect metal1 {*}[dict get $device box]
+        return $device
+    }
+
+    # Units left to right from x, each a name and its finger count, gap between boxes
+    proc row {x y gap model parameters units} {
+        set placed {}
+        foreach {name nf} $units {
+            if {$name eq "dummy"} {
+                set device [dummy $model $x $y {*}$parameters nf $nf]
+            } else {
+                set device [layout::device $name $model $x $y {*}$parameters nf $nf]
+            }
+            lappend placed $device
+            set x [expr {[lindex [dict get $device box] 2] + $gap}]
+        }
+        return $placed
+    }
+
+    # Metal1 from each source or drain column of the devices to y
+    proc tie {devices kind y} {
+        foreach device $devices {
+            lassign [lindex [dict get $device columns] 0] - bottom top
+            foreach x [layout::terminals $device $kind] {
+                layout::path metal1 0.26 $x [expr {$y > $top ? $top : $bottom}] $x $y
+            }
+        }
+    }
+
+    # Metal1 along the gate contacts from the first device to the last
+    proc bar {first {last ""}} {
+        if {$last eq ""} {set last $first}
+        set y [dict get $first top]
+        layout::path metal1 0.23 [expr {[lindex [dict get $first columns] 0 0] + 0.28}] $y \
+            [expr {[lindex [dict get $last columns] end 0] - 0.28}] $y
+    }
+}

@@ -1,46 +1,7 @@
 # Boost A, a p-input folded cascode with an n mirror load and an output clamp
 source [file join [file dirname [info script]] lib.tcl]
 
-# Dummy under a sheet of metal1, so drain, gate and source take the net it touches
-proc dummy {model x y args} {
-    global dummies
-    set device [layout::device dummy_[incr dummies] $model $x $y {*}$args]
-    layout::rect metal1 {*}[dict get $device box]
-    return $device
-}
-
-# Units left to right from x, each a name and its finger count, gap between boxes
-proc row {x y gap model parameters units} {
-    set placed {}
-    foreach {name nf} $units {
-        if {$name eq "dummy"} {
-            set device [dummy $model $x $y {*}$parameters nf $nf]
-        } else {
-            set device [layout::device $name $model $x $y {*}$parameters nf $nf]
-        }
-        lappend placed $device
-        set x [expr {[lindex [dict get $device box] 2] + $gap}]
-    }
-    return $placed
-}
-
-# Metal1 from each source or drain column of the devices to y
-proc tie {devices kind y} {
-    foreach device $devices {
-        lassign [lindex [dict get $device columns] 0] - bottom top
-        foreach x [layout::terminals $device $kind] {
-            layout::path metal1 0.26 $x [expr {$y > $top ? $top : $bottom}] $x $y
-        }
-    }
-}
-
-# Metal1 along the gate contacts from the first device to the last
-proc bar {first {last ""}} {
-    if {$last eq ""} {set last $first}
-    set y [dict get $first top]
-    layout::path metal1 0.23 [expr {[lindex [dict get $first columns] 0 0] + 0.28}] $y \
-        [expr {[lindex [dict get $last columns] end 0] - 0.28}] $y
-}
+namespace import -force layout::rows::*
 
 # Wire through the points, horizontal runs on metal2 and vertical runs on metal1
 # unless a layer name comes before the point. Vias at both ends and at each

@@ -5,58 +5,7 @@ layout::start zaro_boost_b {vdd vss inp inn out nbias pbias pcasc ncasc_fixed}
 set pfet sky130_fd_pr__pfet_01v8_lvt
 set nfet sky130_fd_pr__nfet_01v8_lvt
 
-proc m1 {args} {layout::path metal1 0.26 {*}$args}
-proc m2 {args} {layout::path metal2 0.4 {*}$args}
-proc v1 {x y} {layout::via metal1 metal2 $x $y}
-proc col {device index} {lindex [dict get $device columns] $index 0}
-proc straps {device args} {foreach {kind y} $args {layout::strap $device $kind $y}}
-
-# Path with a via at each end
-proc hop {layer args} {
-    v1 {*}[lrange $args 0 1]
-    $layer {*}$args
-    v1 {*}[lrange $args end-1 end]
-}
-
-# Wire of several legs, each leg in one metal and starting where the last ended,
-# with a via at every change of metal
-proc route {args} {
-    set last {}
-    foreach {layer points} $args {
-        if {$last ne ""} {
-            v1 {*}$last
-            set points [concat $last $points]
-        }
-        $layer {*}$points
-        set last [lrange $points end-1 end]
-    }
-}
-
-# Gate contacts joined in metal1; returns a y for a via clear of the column ends
-proc gate {device} {
-    set y [dict get $device top]
-    m1 [expr {[col $device 0] + 0.3}] $y [expr {[col $device end] - 0.3}] $y
-    lassign [lindex [dict get $device columns] 0] - bottom top
-    return [expr {$y > $top ? $y + 0.1 : $y - 0.1}]
-}
-
-# Column joined to the gate (diodes, dummies)
-proc to_gate {device index} {
-    lassign [lindex [dict get $device columns] $index] x bottom top
-    set y [dict get $device top]
-    lassign [dict get $device box] left - right
-    m1 $x [expr {$y > $top ? $top : $bottom}] $x $y [expr {($left + $right) / 2}] $y
-}
-
-# Dummy with gate and both columns tied, the outer column stubbed to a ring at x.
-# A ring's metal1 lies along its outer edge only, so stubs reach that far.
-proc dummy {device outer x} {
-    to_gate $device $outer
-    lassign [lindex [dict get $device columns] 0] - bottom top
-    set far [expr {[dict get $device top] > $top ? $bottom : $top}]
-    m1 [col $device 0] $far [col $device 1] $far
-    m1 [col $device $outer] [expr {($bottom + $top) / 2}] $x [expr {($bottom + $top) / 2}]
-}
+namespace import -force layout::columns::*
 
 # Supply strips and pins; pbias has no device here and is a bare pad
 layout::rect metal3 0 0 70 1

@@ -517,3 +517,17 @@ def test_bracketed_needs_all_four_sides():
     assert not fit.bracketed((1, 2), positions)
     assert not fit.bracketed((1, 3), positions)
     assert not fit.bracketed((0, 1), positions)
+
+
+def test_open_loop_holds_a_second_pole_that_the_band_cannot_see():
+    # one pole and a right half-plane zero, as the loop shows at tt: the free fit
+    # ran the second pole off to infinity
+    frequency = np.logspace(-2, 9, 111)
+    s = 1j * frequency
+    measured = 2e7 * (1 - s / 7.3e7) / (1 + s / 0.5)
+    fitted = fit.open_loop(frequency, measured.real, measured.imag)
+    band_top = frequency[np.abs(measured) >= 0.25][-1]
+    assert fitted.fp2 <= 100 * band_top * 1.0001
+    assert fitted.residual < 0.02
+    unity, phase_margin = fit.margin(fitted)
+    assert abs(unity / 1e7 - 1) < 0.05

@@ -84,11 +84,15 @@ def open_loop(frequency, real, imaginary, floor=0.25, iterations=200, worst=0.1)
         raise FitError(f"loop gain does not fall to {floor:g} within the record")
     frequency, measured = frequency[:below[0]], measured[:below[0]]
 
-    # start from one pole at the gain-bandwidth and a second that sets the phase margin
+    # start from one pole at the gain-bandwidth and a second that sets the phase margin.
+    # A second pole far above the fitted band cannot be told from none, and with a zero
+    # beside it the fit can run it off to infinity, so it is held below a hundred times
+    # the band's top.
     a0 = abs(measured[0])
     fp1 = unity / a0
+    ceiling = math.log(100 * frequency[-1])
     fp2 = unity / math.tan(math.radians(max(min(90 - margin, 80), 5)))
-    theta = np.array([math.log(a0), math.log(fp1), math.log(fp2), 0.0])
+    theta = np.array([math.log(a0), math.log(fp1), min(math.log(fp2), ceiling), 0.0])
 
     # Levenberg-Marquardt with a numerical Jacobian; the zero term is scaled by the crossover
     scale = np.array([1.0, 1.0, 1.0, 1.0 / unity])
@@ -108,6 +112,7 @@ def open_loop(frequency, real, imaginary, floor=0.25, iterations=200, worst=0.1)
         gradient = jacobian.T @ error
         change = -np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), gradient)
         trial = theta + change * scale
+        trial[2] = min(trial[2], ceiling)
         trial_error = _residual(trial, frequency, measured)
         trial_cost = float(trial_error @ trial_error)
         if trial_cost < cost:

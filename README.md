@@ -33,57 +33,58 @@ The class-AB output follows Monticelli ("A quad CMOS single-supply op amp with
 rail-to-rail output swing", IEEE Journal of Solid-State Circuits, 1986), with Miller
 capacitors from the output to both output gates through nulling resistors. The P cascode
 level, pcasc_sum, is a replica of the output PMOS's source-gate voltage, so the P side keeps
-its headroom at ff_hot.
+its headroom at ff_hot. Each input tail takes its gate from a local diode at a lower
+density than the bias lines, so the tails stay saturated near the rails.
 
 ## Results
 
-Two runs, at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C, passives
-high) and ff_hot (1.95 V, 85 C, passives low). Worst value over every point and corner.
+The release run, `signoff run signoff/zaro.toml`, at the three locked corners: tt (1.8 V,
+27 C), ss_cold (1.65 V, -20 C, passives high) and ff_hot (1.95 V, 85 C, passives low).
+zaro_core is simulated from its extracted layout (capacitance only) and zaro_bias from
+its schematic. signoff's own table marks these rows "on the schematic" because the bias
+generator is not drawn; the run's `cells.spice` holds the extracted core. Each figure is
+the worst over every point and corner, and the previous release's figure (also
+extracted) is given beside it.
 
-- Extracted: `signoff run signoff/zaro.toml`, the release run, with zaro_core simulated
-  from its extracted layout (capacitance only) and zaro_bias from its schematic.
-  signoff's own table marks these rows "on the schematic" because the bias generator is
-  not drawn; the run's `cells.spice` holds the extracted core.
-- Schematic: `signoff sim signoff/zaro.toml <every bench> --schematic`, the same netlists
-  before layout, with junction areas and estimated wire loads.
-
-| Row | Limit | Schematic | Extracted | Where (extracted) |
+| Row | Limit | This release | Where | Previous release |
 |---|---|---|---|---|
-| Systematic offset, Vcm 0.15 V to VDD-0.15 V | within +/-0.25 mV | -0.165 mV | -0.200 mV | ff_hot |
-| 3-sigma offset at 0.15 V, VDD/2, VDD-0.15 V (300 seeds) | within +/-6 mV | 5.50, 4.53, 4.98 mV | 5.62, 4.32, 4.94 mV | ss_cold |
-| DC open-loop gain at 0.2 V and VDD-0.2 V out | 90 dB or more | 99.1 dB | 92.9 dB | ff_hot, 1.75 V out |
-| Phase margin, unity gain into 4 pF | 55 deg or more | 63.5 deg | 60.0 deg | ff_hot |
-| Unity-gain frequency against mid-rail | within +/-20% | -8.8 to +13.0% | -10.7 to +14.2% | ff_hot, ss_cold |
-| 0.1% settling, 0.35 V to 1.35 V and back | 500 ns or less | 360 ns | 422 ns | ss_cold |
-| Quiescent current at 1.8 V, 27 C, tt | 600 uA or less | 324 uA | 324 uA | tt |
-| Sampled error, power-up and eight levels (main function) | 1 mV or less | 0.60 mV at tt, 0.75 mV at all corners | 0.14 mV at tt, 0.32 mV at all corners | ff_hot |
-| Start-up after 1 us and 20 us supply ramps | 10 us or less | 0.60 us | 0.66 us | ss_cold |
-| Boost A, Boost B and servo loop phase margins | 45 deg or more | 61.9, 77.8, 78.9 deg | 60.6, 54.5, 78.8 deg | ss_cold, tt, ff_hot |
-| Saturation margin of the summing cascodes and the output pair (own row) | 0 mV or more | 1.5 mV | 17.5 mV | ff_hot |
-| Offset span (stretch) | 0.1 mV or less | 0.106 mV (not met) | 0.126 mV (not met) | ff_hot |
-| Gain asymmetry between output halves (stretch) | 2 dB or less | 11.3 dB (not met) | 11.1 dB (not met) | ff_hot |
-| Model against transistors, 0.1% settling (model bench) | within 15% | 6.0% | 9.2% | ss_cold |
-| Phase margin of the fitted model (own row) | 55 deg or more | 79.9 deg | 76.6 deg | ff_hot |
+| Systematic offset, Vcm 0.15 V to VDD-0.15 V | within +/-0.25 mV | -0.133 mV | ff_hot | -0.200 mV |
+| 3-sigma offset at 0.15 V, VDD/2, VDD-0.15 V (300 seeds) | within +/-6 mV | 5.75, 4.84, 5.52 mV | ss_cold | 5.62, 4.32, 4.94 mV |
+| DC open-loop gain at 0.2 V and VDD-0.2 V out | 90 dB or more | 107.5 dB | ff_hot, 1.75 V out | 92.9 dB |
+| Phase margin, unity gain into 4 pF | 55 deg or more | 67.9 deg | ff_hot | 60.0 deg |
+| Unity-gain frequency against mid-rail | within +/-20% | -14.3 to +14.7% | ff_hot, ss_cold | -10.7 to +14.2% |
+| 0.1% settling, 0.35 V to 1.35 V and back | 500 ns or less | 372 ns | ss_cold | 422 ns |
+| Quiescent current at 1.8 V, 27 C, tt | 600 uA or less | 340 uA | tt | 324 uA |
+| Sampled error, power-up and eight levels (main function) | 1 mV or less | 0.14 mV at tt, 0.36 mV at all corners | ss_cold | 0.14 mV, 0.32 mV |
+| Start-up after 1 us and 20 us supply ramps | 10 us or less | 0.56 us | ss_cold | 0.66 us |
+| Boost A, Boost B and servo loop phase margins | 45 deg or more | 60.8, 64.9, 78.7 deg | ss_cold, ff_hot, ff_hot | 60.6, 54.5, 78.8 deg |
+| Saturation margin, every signal-path device of the extracted core (own row) | 25 mV or more | 25.4 mV | ff_hot, output PMOS | replicas only: 17.5 mV (0 mV row) |
+| Offset span (stretch) | 0.1 mV or less | 0.070 mV | ff_hot | 0.126 mV (not met) |
+| Gain asymmetry between output halves (stretch) | 2 dB or less | 7.47 dB (not met) | ff_hot | 11.1 dB (not met) |
+| Model against transistors, 0.1% settling (model bench) | within 15% | MODEL_AGREEMENT | | 9.2% |
+| Model against transistors on steps no fit uses (own row) | within 15% | MODEL_HOLDOUT | | not measured |
+| Phase margin of the fitted model (own row) | 55 deg or more | MODEL_PM | | 76.6 deg |
 
 Every binding row is met on the extracted core at all three corners. The drawn core
 (`signoff run signoff/zaro_core.toml`) has zero DRC errors in both decks, an LVS match, an
-area of 114,960 um2, and meets its own row (offset of the core alone at mid-rail, within
-0.25 mV). The four planted faults are caught: the servo bypass fails the offset row, the
-Miller capacitors cut to a quarter fail both the phase-margin row of the transistors and the
-phase margin of the model fitted to them, and a via left out of the core's wiring fails LVS.
-The two stretch rows are missed; signoff prints them and gates nothing on them, and
-`signoff/pending` lists them with their best figures. The release run ends in SIGNOFF PASS.
+area of 37,018 um2 (222 x 166 um), and meets its own row (offset of the core alone at
+mid-rail, within 0.25 mV). FAULTS_SENTENCE The gain-asymmetry stretch row is missed;
+signoff prints it and gates nothing on it, and `signoff/pending` lists it with its best
+figure and three recorded attempts (note stretch-gain-asymmetry). VERDICT_SENTENCE
 
-In the model row the schematic column is the model bench run on the schematic core
-(`signoff sim signoff/zaro.toml model --schematic`), so both model and transistors are
-schematic there; in the extracted column both are fitted to and compared with the extracted
-core.
+The saturation bench (`python3 -m zaro.saturation`) finds each signal-path device of the
+netlist by its terminal nets and reads its own vds and vdsat at 0.15 V, VDD/2 and
+VDD-0.15 V. Its worst margins by group at ff_hot are 30.0 mV for the input tails and
+pairs, 27.4 mV for mirror P, 62.2 mV for mirror N, 28.9 mV for the summing cascodes,
+66.2 mV for the boosters' output branches and 25.4 mV for the output pair. The 50 mV aimed
+for is not reached on the P side at ff_hot (note saturation-recentring).
 
 The datasheet in `doc/datasheet.md` has the curves and the figures at each corner, with
-noise, supply rejection and the model, `doc/model_records.md` the long records on the model
-(a sampled ramp of 1,024 points and settling against step size), `doc/crossings.md` the
-results at the crossings of the ranges in the Zaro specification, and `doc/design_review.rst`
-the review table.
+noise, supply rejection and the model, `doc/core_layout.md` the floor plan and the
+matched-net table, `doc/design_review.rst` the review table, and `doc/notes/` the design
+notes. `doc/model_records.md` (the long records on the model) and `doc/crossings.md` (the
+shortest benches at the crossings of the ranges in the Zaro specification) were made on
+the previous release's circuit and have not been re-run for this one.
 
 ## Set-up and use
 
@@ -137,10 +138,10 @@ example `build/signoff/zaro/spec/model/tt/zaro_fit.mod`), and place the op amp a
 |---|---|
 | `cells/` | the six leaf cells as xschem schematics, all drawn by hand |
 | `spice/` | `zaro_core` (the five drawn leaves and the wires between them), `zaro_opamp` (bias generator, core and the wires between them) and `zaro_buffer`, hand-written |
-| `layout/` | Magic Tcl scripts that draw each leaf from the kit's device generators and place and wire them into `zaro_core`, with their shared procedures in `lib.tcl` |
+| `layout/` | one Magic Tcl script for each leaf and one for the core, every device and wire at coordinates written in the script, with a few shared procedures in `lib.tcl`; `plot_core.py` draws the layout picture |
 | `benches/` | one ngspice deck per bench, and the ADC sampling switch |
 | `model/` | the Verilog-A model, `zaro.va`, hand-written |
 | `zaro/` | measurement code that the benches call through `post`, the model bench and its fits (`model`, `fit`), the model records and the plots |
 | `tests/` | pytest of the measurement code, inputs in `tests/cases/` with their generator, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`zaro`, `zaro_core`, `zaro_crossings`), the locked limits and the list of open items |
-| `doc/` | datasheet, design review, crossings, plots and design notes |
+| `doc/` | datasheet, core layout and its matched-net table (`core_layout.md`), design review, crossings, plots and design notes |

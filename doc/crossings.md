@@ -1,5 +1,10 @@
 # Zaro at the crossings
 
+These results are those of the previous release's circuit and core layout. `make
+crossings` has not been run on this release's redrawn core; the corner ff_hot_low (fast,
+85 C, 1.65 V), where the review found the p tail with 21.9 mV of saturation margin on the
+schematic, has been added to the configuration for the next run.
+
 The three locked corners put slow devices with the cold end, the low supply and high
 passives, and fast devices with the hot end, the high supply and low passives. The
 crossings below take the other combinations that the supply and temperature ranges of

@@ -5,7 +5,7 @@ Every figure on this page says where it comes from:
 
 - Extracted: the release run, `signoff run signoff/zaro.toml`, in which the core
   (everything except the bias generator) is simulated from its extracted layout,
-  capacitance only, and the bias generator from its schematic. It ended in SIGNOFF PASS.
+  capacitance only, and the bias generator from its schematic. VERDICT_DS
 - Extracted, outside the release run: noise and supply rejection, from `make datasheet`
   (`signoff sim signoff/zaro.toml noise psrr` at the three corners, same netlists), since
   no row of the specification uses them.
@@ -35,7 +35,7 @@ The curves are from `make plots`, the benches at tt on the extracted core.
 | Load | | 4 pF | | the SAR ADC's sampling capacitor behind a kit transmission gate (nfet W=10 L=0.15, pfet W=20 L=0.15) |
 | Source resistance | | 50 ohm to 1 kohm | | as in the benches |
 
-There is no clock, no trim and no enable. The output is ready within 0.66 us of the end of
+There is no clock, no trim and no enable. The output is ready within 0.56 us of the end of
 a supply ramp (extracted, worst over the corners).
 
 ## Figures at each corner (extracted)
@@ -45,27 +45,27 @@ Corners: tt is 1.8 V and 27 C, ss_cold is 1.65 V and -20 C with high passives, f
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Systematic offset, Vcm 0.15 V to VDD-0.15 V (mV) | +/-0.25 | -0.008 to -0.004 | 0.001 to 0.002 | -0.200 to -0.074 |
-| Offset span (mV, stretch) | 0.1 | 0.004 | 0.001 | 0.126 |
-| 3-sigma offset, 300 seeds, at 0.15 V / VDD/2 / VDD-0.15 V (mV) | 6 | | 5.62 / 4.32 / 4.94 | |
-| DC open-loop gain at 0.2 V / VDD-0.2 V out (dB) | 90 | 141.9 / 135.8 | 145.0 / 139.3 | 104.0 / 92.9 |
-| Gain asymmetry (dB, stretch) | 2 | 6.2 | 5.6 | 11.1 |
-| Unity-gain frequency at VDD/2 (MHz) | | 9.6 | 7.6 | 12.1 |
-| Unity-gain frequency against mid-rail (%) | +/-20 | -2.3 to +9.9 | -1.3 to +14.2 | -10.7 to +1.2 |
-| Phase margin, worst over Vcm (deg) | 55 | 70.1 | 71.7 | 60.0 |
-| 0.1% settling, rising and falling step (ns) | 500 | 213 / 231 | 422 / 338 | 126 / 159 |
-| Slew rate, rising and falling (V/us) | | 6.7 / 7.6 | 3.1 / 4.7 | 12.6 / 12.6 |
-| Quiescent current (uA) | 600 at tt | 324 | | |
-| Sampled error, eight levels (mV) | 1 | 0.14 | 0.29 | 0.32 |
-| Ready time after 1 us / 20 us ramps (us) | 10 | 0.13 / 0 | 0.66 / 0 | 0.04 / 0 |
-| Boost A loop phase margin (deg) | 45 | 62.1 | 60.6 | 63.9 |
-| Boost B loop phase margin (deg) | 45 | 54.5 | 58.4 | 58.0 |
-| ncasc servo loop phase margin (deg) | 45 | 80.6 | 82.0 | 78.8 |
-| Saturation margin of the summing cascodes and output pair (mV) | 0 | 56.6 | 83.9 | 17.5 |
-| Input-referred noise density at 1 kHz / 100 kHz (nV/sqrt(Hz), estimate) | | 76.5 / 21.3 | 67.2 / 19.5 | 100.5 / 23.5 |
-| Output noise, 1 Hz to 10 MHz (uV rms, estimate) | | 64.5 | 59.5 | 74.5 |
-| Supply rejection, vdd, at 1 kHz / 100 kHz (dB) | | 85.4 / 45.5 | 85.3 / 45.6 | 81.3 / 47.7 |
-| Supply rejection, vss, at 1 kHz / 100 kHz (dB) | | 86.4 / 46.5 | 84.8 / 45.0 | 80.7 / 48.7 |
+| Systematic offset, Vcm 0.15 V to VDD-0.15 V (mV) | +/-0.25 | -0.010 to -0.007 | 0.002 to 0.004 | -0.133 to -0.063 |
+| Offset span (mV, stretch) | 0.1 | 0.004 | 0.003 | 0.070 |
+| 3-sigma offset, 300 seeds, at 0.15 V / VDD/2 / VDD-0.15 V (mV) | 6 | | 5.75 / 4.84 / 5.52 | |
+| DC open-loop gain at 0.2 V / VDD-0.2 V out (dB) | 90 | 141.6 / 139.2 | 143.8 / 140.7 | 114.9 / 107.5 |
+| Gain asymmetry (dB, stretch) | 2 | 2.5 | 3.2 | 7.5 |
+| Unity-gain frequency at VDD/2 (MHz) | | 10.3 | 7.4 | 14.0 |
+| Unity-gain frequency against mid-rail (%) | +/-20 | -0.8 to +8.3 | -0.7 to +14.7 | -14.3 to +7.3 |
+| Phase margin, worst over Vcm (deg) | 55 | 75.4 | 76.3 | 67.9 |
+| 0.1% settling, rising and falling step (ns) | 500 | 209 / 218 | 372 / 326 | 98 / 154 |
+| Slew rate, rising and falling (V/us) | | 7.4 / 7.8 | 3.5 / 4.5 | 14.0 / 13.3 |
+| Quiescent current (uA) | 600 at tt | 340 | | |
+| Sampled error, eight levels (mV) | 1 | 0.14 | 0.36 | 0.28 |
+| Ready time after 1 us / 20 us ramps (us) | 10 | 0.15 / 0 | 0.56 / 0 | 0.05 / 0 |
+| Boost A loop phase margin (deg) | 45 | 61.5 | 60.8 | 63.4 |
+| Boost B loop phase margin (deg) | 45 | 66.0 | 70.1 | 64.9 |
+| ncasc servo loop phase margin (deg) | 45 | 80.5 | 81.9 | 78.7 |
+| Saturation margin, worst signal-path device (mV) | 25 | 38.3 | 28.7 | 25.4 |
+| Input-referred noise density at 1 kHz / 100 kHz (nV/sqrt(Hz), estimate) | | 82.8 / 21.5 | 75.1 / 20.6 | 104.4 / 23.1 |
+| Output noise, 1 Hz to 10 MHz (uV rms, estimate) | | 62.2 | 57.0 | 69.8 |
+| Supply rejection, vdd, at 1 kHz / 100 kHz (dB) | | 85.4 / 45.7 | 83.3 / 44.1 | 82.5 / 48.3 |
+| Supply rejection, vss, at 1 kHz / 100 kHz (dB) | | 86.2 / 46.6 | 83.8 / 44.3 | 82.0 / 49.1 |
 
 The last four rows are from `make datasheet`, not from the release run. The noise rows are
 estimates from `.noise` at mid-rail on the continuous-time buffer, with a
@@ -76,19 +76,23 @@ in these figures. The kit's poly resistors make thermal noise in `.noise` and no
 noise. Supply rejection is taken with the ripple on the buffer's own supply pin only, at
 mid-rail.
 
-The schematic figures of the rows, and where each worst case lies, are in the README's
-results table. The design targets for the worst corner (60 degrees of phase
-margin, 95 dB of gain, a unity-gain frequency within +/-15%) are reached for phase margin
-(60.0 degrees at ff_hot) and the unity-gain frequency (-10.7% to +14.2%), and missed for
-gain (92.9 dB at ff_hot, VDD-0.2 V out).
+Where each worst case lies is in the README's results table. The design targets for the
+worst corner are reached for phase margin (67.9 degrees at ff_hot against 60) and gain
+(107.5 dB at ff_hot, VDD-0.2 V out, against 95), and the unity-gain frequency stays within
+-14.3% and +14.7% (target +/-15%). The 3-sigma offset target of 5.0 mV is missed (5.75 mV
+at 0.15 V). The saturation row holds every signal-path device at 25 mV or more, short of
+the 50 mV aimed for on the P side at ff_hot (note saturation-recentring).
 
 The gain asymmetry stretch row is missed at every corner, with the lower gain at VDD-0.2 V
-out, where the n pair carries the signal into px1 and px2. At ff_hot the offset bench shows
-px2 about 1 mV from px1 there, which points at Boost B's loop gain, but the cause has not
-been traced further. The offset span stretch row is missed at ff_hot alone, where that
-offset of px2 moves with common mode. The slew rate at ss_cold stays below the 10 V/us of
-the dynamic budget in Zaro architecture (section Budgets) because the floating current source carries 1.2 Iu, which the
-headroom at ff_hot allows, and settling still meets its row.
+out. At ff_hot mirror P carries Ib plus the n pair's tail there, so the P half of the
+summing stage is much weaker than the N half, and the class-AB split moves towards the
+weaker output device (note stretch-gain-asymmetry, which records three attempts and a
+set of summing-stage sizes that meets 2 dB on the schematic, not yet drawn). The offset
+span stretch row is met (0.070 mV at ff_hot). The slew rate at ss_cold stays below the
+10 V/us of the dynamic budget in Zaro architecture (section Budgets) because Ib is below
+the n pair's folded tail current at high common mode; the rising step then overshoots by
+76 mV at tt and 91 mV at ss_cold before it settles (note rising-slew-overshoot), and
+settling still meets its row.
 
 ## Model
 
@@ -152,9 +156,11 @@ recovery fit gave up for a better settling curve, as the step response below sho
 
 ## Layout
 
-The core is 114,960 um2 (signoff's figure zaro_core.area_um2). The input stage sits on the
-left, the summing stage between Boost A (below) and Boost B (above) in the middle, and the
-output stage with its Miller capacitors on the right.
+The core is 222 x 166 um, 37,018 um2 (signoff's figure zaro_core.area_um2), drawn by hand
+from explicit scripts. Boost A, the input stage and Boost B stand in the left column, the
+summing stage in the middle and the output stage on the right, with the Miller array
+between its PMOS and NMOS rows. `doc/core_layout.md` gives the floor plan, the matching of
+each group and the matched-net table from the extraction.
 
 ![Core layout](plots/zaro_core_layout.png)
 
