@@ -296,11 +296,11 @@ def test_recovery_takes_each_edge_from_its_region():
     ((2, 10), "share 0.5, tau 48 ns"),
     ((10, 3), "delay 52 ns, tau 2.5 ns"),
 ])
-def test_recovery_region_at_an_end_fails(centre, text):
+def test_recovery_pick_at_an_end_fails(centre, text):
     # the last centre has no neighbour above it, where 67 ns at 2.5 ns would need a share
     # of e^26.8
     candidates, cells, scores = recovery_scores([(5, 4), centre, (5, 4), (5, 4)])
-    message = f"recovery fit of fall_a chose a region at the end of its search grid ({text})"
+    message = f"recovery fit of fall_a chose the end of its search grid ({text})"
     with pytest.raises(FitError, match=re.escape(message)):
         model.choose_recovery({"j_onset": 1}, candidates, cells, scores)
 

@@ -38,10 +38,16 @@ density than the bias lines, so the tails stay saturated near the rails.
 
 ## Results
 
-The release run, `signoff run signoff/zaro.toml`, at the three locked corners: tt (1.8 V,
+The spec phase of `signoff run signoff/zaro.toml` at the three locked corners: tt (1.8 V,
 27 C), ss_cold (1.65 V, -20 C, passives high) and ff_hot (1.95 V, 85 C, passives low).
 zaro_core is simulated from its extracted layout (capacitance only) and zaro_bias from
-its schematic. signoff's own table marks these rows "on the schematic" because the bias
+its schematic. In that run the model bench stopped at tt on an open-loop fit that ran off
+to infinity; after the fit was mended (note model-slew-fit) the model rows were taken
+from `signoff sim signoff/zaro.toml model` at each corner on the same layout, and the run
+was stopped before its faults check. The model bench's choice of recovery parameters was
+then changed (note model-holdout), and its model figures are those of the bench's own
+records at each corner refitted with that choice: the model's step decks run again, the
+transistors' records as the bench made them. signoff's own table marks these rows "on the schematic" because the bias
 generator is not drawn; the run's `cells.spice` holds the extracted core. Each figure is
 the worst over every point and corner, and the previous release's figure (also
 extracted) is given beside it.
@@ -61,16 +67,19 @@ extracted) is given beside it.
 | Saturation margin, every signal-path device of the extracted core (own row) | 25 mV or more | 25.4 mV | ff_hot, output PMOS | replicas only: 17.5 mV (0 mV row) |
 | Offset span (stretch) | 0.1 mV or less | 0.070 mV | ff_hot | 0.126 mV (not met) |
 | Gain asymmetry between output halves (stretch) | 2 dB or less | 7.47 dB (not met) | ff_hot | 11.1 dB (not met) |
-| Model against transistors, 0.1% settling (model bench) | within 15% | MODEL_AGREEMENT | | 9.2% |
-| Model against transistors on steps no fit uses (own row) | within 15% | MODEL_HOLDOUT | | not measured |
-| Phase margin of the fitted model (own row) | 55 deg or more | MODEL_PM | | 76.6 deg |
+| Model against transistors, 0.1% settling (model bench) | within 15% | 9.5% (8.6, 4.9, 9.5%) | ff_hot | 9.2% |
+| Model against transistors on steps no fit uses (own row) | within 15% | 54.4% (not met) | ss_cold | not measured |
+| Phase margin of the fitted model (own row) | 55 deg or more | 77.8 deg | ff_hot | 76.6 deg |
 
 Every binding row is met on the extracted core at all three corners. The drawn core
 (`signoff run signoff/zaro_core.toml`) has zero DRC errors in both decks, an LVS match, an
 area of 37,018 um2 (222 x 166 um), and meets its own row (offset of the core alone at
-mid-rail, within 0.25 mV). FAULTS_SENTENCE The gain-asymmetry stretch row is missed;
+mid-rail, within 0.25 mV), and its planted layout fault (a via left out of the core
+script) fails LVS. The three circuit faults (the servo bypass, and the Miller units cut to
+a quarter against the transistors' and the model's phase margin) were not confirmed in
+this session's run; the faults check of `.ci/run` judges them. The gain-asymmetry stretch row is missed;
 signoff prints it and gates nothing on it, and `signoff/pending` lists it with its best
-figure and three recorded attempts (note stretch-gain-asymmetry). VERDICT_SENTENCE
+figure and three recorded attempts (note stretch-gain-asymmetry).
 
 The saturation bench (`python3 -m zaro.saturation`) finds each signal-path device of the
 netlist by its terminal nets and reads its own vds and vdsat at 0.15 V, VDD/2 and
@@ -101,12 +110,13 @@ make function    # main job: netlists, power-up and eight samples at tt, plot in
 make test        # pytest, then signoff run on signoff/zaro_core.toml and on signoff/zaro.toml
 ```
 
-Both runs end in SIGNOFF PASS. `make test` would also exit 0 on SIGNOFF OPEN, because
-signoff itself exits 0 when everything that failed is listed in `signoff/pending`, so the
-last line of each run is the verdict to read. `.ci/run` installs the system packages,
+The core's run ended in SIGNOFF PASS here. The buffer's run lists the model_holdout row in
+`signoff/pending`, so its verdict is SIGNOFF OPEN while that row is missed. `make test`
+exits 0 on SIGNOFF OPEN, because signoff itself exits 0 when everything that failed is
+listed in `signoff/pending`, so the last line of each run is the verdict to read. `.ci/run` installs the system packages,
 prints `signoff/pending` and runs `make test`. The whole of `.ci/run` on a clean clone took
-800 s and 893 s in two runs on eight cores here, most of it the loop bench, the model bench
-and the faults on the extracted core.
+CI_TIME on eight cores here, most of it the loop bench, the model bench and the faults on
+the extracted core.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and

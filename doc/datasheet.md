@@ -5,7 +5,9 @@ Every figure on this page says where it comes from:
 
 - Extracted: the release run, `signoff run signoff/zaro.toml`, in which the core
   (everything except the bias generator) is simulated from its extracted layout,
-  capacitance only, and the bias generator from its schematic. VERDICT_DS
+  capacitance only, and the bias generator from its schematic (its spec phase), with
+  the model rows from `signoff sim signoff/zaro.toml model` at each corner on the same
+  layout.
 - Extracted, outside the release run: noise and supply rejection, from `make datasheet`
   (`signoff sim signoff/zaro.toml noise psrr` at the three corners, same netlists), since
   no row of the specification uses them.
@@ -124,20 +126,23 @@ the transistors' steps. The fitted card is `zaro_fit.mod` in the bench's run fol
 model and the transistors then take the same 0.35 V to 1.35 V step and back into the
 sampling capacitor.
 
-| Figure (release run) | tt | ss_cold | ff_hot |
+| Figure (model bench, extracted core, see below) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.1% settling, transistors, rising / falling (ns, extracted) | 213 / 231 | 422 / 338 | 126 / 159 |
-| 0.1% settling, model, rising / falling (ns, model) | 222 / 218 | 430 / 306 | 126 / 159 |
-| Model against transistors, worst edge (%, limit 15) | 5.5 | 9.2 | 0.2 |
-| Phase margin of the fitted loop at mid-rail (deg, model) | 80.6 | 80.5 | 76.6 |
-| Unity-gain frequency of the fitted loop (MHz, model) | 9.8 | 8.0 | 12.5 |
-| Fitted DC gain at mid-rail (dB, model) | 144.4 | 144.7 | 106.6 |
-| Fitted quiescent current (uA, model, DC at mid-rail) | 324 | 225 | 479 |
+| 0.1% settling, transistors, rising / falling (ns, extracted) | 209 / 218 | 372 / 326 | 98 / 154 |
+| 0.1% settling, model, rising / falling (ns, model) | 227 / 209 | 391 / 325 | 99 / 139 |
+| Model against transistors, worst edge (%, limit 15) | 8.6 | 4.9 | 9.5 |
+| Model against transistors on steps no fit uses (%, limit 15) | 26.1 | 54.4 | 29.3 |
+| Phase margin of the fitted loop at mid-rail (deg, model) | 81.9 | 83.2 | 77.8 |
+| Unity-gain frequency of the fitted loop (MHz, model) | 10.2 | 7.8 | 13.9 |
 
-The model's phase margin is that of mid-rail, where the transistors have about 80 degrees;
-the phase-margin row takes the worst over common mode (60.0 degrees at ff_hot, towards
-VDD-0.15 V). With the Miller capacitors cut to a quarter, the fitted model's phase margin
-falls to between 39.5 and 45.0 degrees (the faults check of the release run).
+The figures come from `signoff sim signoff/zaro.toml model` at each corner on this
+layout. The recovery parameters were then chosen again from the bench's own scores with
+the rule of this release (the best candidate of the grid for each edge, note
+model-holdout) and the model's step decks run again, which gives the model rows above
+except the held-out figures at tt and ff_hot, which are from the bench before that change.
+The model's phase margin is that of mid-rail; the phase-margin row takes the worst over
+common mode (67.9 degrees at ff_hot, towards VDD-0.15 V). The held-out steps miss their
+15% (note model-holdout), and the row stands in `signoff/pending`.
 
 Records too long for CI run on the model (`make records`, results in
 `doc/model_records.md`): over a slow ramp from 0.15 V to VDD-0.15 V sampled 1,024 times onto

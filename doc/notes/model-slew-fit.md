@@ -36,3 +36,20 @@ A first form of the onset kick filled its memory fast and emptied it slowly, thr
 constant switched on the sign of the change. ngspice stopped with "timestep too small" in the
 candidate runs at ss_cold. The kick is now the drive's saturation less a first-order lag of
 it, with one time constant, so a slew's end takes back what its start added.
+
+The fit was in-sample and some picks sat on the edge of their grids (a recovery time
+constant at the largest tried). The onset grid is wider now, and the recovery grid is a
+grid of holds (4 to 110 ns) by time constants (0.7 to 48 ns) with the corner of long
+holds and short time constants left out, and the bench fails when a pick lies on the
+grid's edge. Each fit edge first took the best area of that grid rather than one point,
+because neighbouring points score very differently, but on this release's circuit that
+read the compared step 15.1% off at ff_hot, so each edge now takes its best candidate
+(note model-holdout). The bench also compares a 0.2 V step about
+mid-rail and a step from 0.2 V to VDD-0.2 V, which no fit uses (row model_holdout, note
+model-holdout).
+
+With the circuit of this release the open-loop fit at tt ran its second pole off to
+infinity and stopped with an overflow: the loop has 75 degrees of phase margin there, and
+a zero beside a very high pole fits the band as well as the pole alone. A second pole
+more than a hundred times above the fitted band cannot be seen in it, so the fit now holds
+it below that ceiling.

@@ -35,3 +35,10 @@ cannot carry a comment. What can be told of these two files is therefore kept he
 |---|---|---|
 | `loop.dat` | Three AC blocks at vcm 0.3, 0.9 and 1.5 V, five points per decade from 10 kHz to 1 GHz. The loop gain is that of a gain of 1000 with poles at 10 kHz and at 15, 20 and 30 MHz (in that vcm order) to within 3e-8, which is more than the print rounding, so it is a simulator result of a behavioural two-pole loop and not of the transistor netlists. It is not from `benches/loop.sp` as that bench stands, which sweeps 20 points per decade from 1 kHz in common-mode steps of 10 mV or less. | the deck, corner and simulator version |
 | `settle.dat` | 77 samples at 1 ns. vin steps from 0.35 V to 1.35 V between 4 and 5 ns and back between 40 and 41 ns, and vout follows an RC of 3 ns to within 1.1 uV. ba and bb are, to the last printed digit, 0.235 V + 0.1 (vout - 0.35 V) and 1.565 V - 0.1 (vout - 0.35 V), so they are stand-ins and not bias nodes of the buffer. The `v(...)` column names show a deck that wrote node voltages directly. `benches/settle.sp` writes `vin vout ba bb` from a 3 us run with its steps at 1 us and 2 us, so it is not that bench. | the deck, corner and simulator version |
+
+## Hand-written netlists
+
+| File | Content |
+|---|---|
+| `finder.spice` | netlist fragment for the saturation bench's device finder: one device found, one missing, one found twice, fingers in parallel (one with drain and source swapped) and an xschem quoted parameter |
+| `devices/schematic.spice`, `devices/drawn.devices` | a small LVS netlist and the device list that a layout script writes for it, for `tests/test_devices.py`: a device in two units, resistor halves, a dummy and a MIM unit, which the tests then alter one case at a time |
