@@ -114,9 +114,8 @@ The core's run ended in SIGNOFF PASS here. The buffer's run lists the model_hold
 `signoff/pending`, so its verdict is SIGNOFF OPEN while that row is missed. `make test`
 exits 0 on SIGNOFF OPEN, because signoff itself exits 0 when everything that failed is
 listed in `signoff/pending`, so the last line of each run is the verdict to read. `.ci/run` installs the system packages,
-prints `signoff/pending` and runs `make test`. The whole of `.ci/run` on a clean clone took
-CI_TIME on eight cores here, most of it the loop bench, the model bench and the faults on
-the extracted core.
+prints `signoff/pending` and runs `make test`. Its longest parts are the loop bench, the model bench
+(about ten minutes a corner on the extracted core) and the faults on the extracted core.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
