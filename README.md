@@ -45,9 +45,9 @@ its schematic. In that run the model bench stopped at tt on an open-loop fit tha
 to infinity; after the fit was mended (note model-slew-fit) the model rows were taken
 from `signoff sim signoff/zaro.toml model` at each corner on the same layout, and the run
 was stopped before its faults check. The model bench's choice of recovery parameters was
-then changed (note model-holdout), and its model figures are those of the bench's own
-records at each corner refitted with that choice: the model's step decks run again, the
-transistors' records as the bench made them. signoff's own table marks these rows "on the schematic" because the bias
+then changed (note model-holdout). The model figures are those of `.ci/run` on a clean
+clone after that change (8.6, 4.9 and 9.5% at tt, ss_cold and ff_hot on the compared
+step, 26.1, 54.4 and 29.3% on the held-out steps). signoff's own table marks these rows "on the schematic" because the bias
 generator is not drawn; the run's `cells.spice` holds the extracted core. Each figure is
 the worst over every point and corner, and the previous release's figure (also
 extracted) is given beside it.
@@ -114,8 +114,11 @@ The core's run ended in SIGNOFF PASS here. The buffer's run lists the model_hold
 `signoff/pending`, so its verdict is SIGNOFF OPEN while that row is missed. `make test`
 exits 0 on SIGNOFF OPEN, because signoff itself exits 0 when everything that failed is
 listed in `signoff/pending`, so the last line of each run is the verdict to read. `.ci/run` installs the system packages,
-prints `signoff/pending` and runs `make test`. Its longest parts are the loop bench, the model bench
-(about ten minutes a corner on the extracted core) and the faults on the extracted core.
+prints `signoff/pending` and runs `make test`. In `.ci/run` on a clean clone with an empty HOME here
+(eight cores), pytest and the core's run took a few minutes, and the spec phase of the
+buffer's run 2,846 s, most of it the loop bench and the model bench (about ten minutes a
+corner on the extracted core); the faults check follows, and was still running at the end
+of this release's work. That is above the 30 minutes aimed for.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
