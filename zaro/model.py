@@ -215,7 +215,7 @@ def candidates_deck(top, vdd, parameters, candidates, name):
 
 # Candidates run from the weakest effect up, since the first of equal scores wins.
 ONSET_SHARES = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8)
-ONSET_TIMES = (2e-9, 3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9)
+ONSET_TIMES = (2e-9, 3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9, 40e-9, 60e-9, 90e-9)
 
 # Recovery candidates form a grid of holds (rows) and time constants (columns). A share
 # below one holds part of the slew current and lets it decay. A delay d holds all of it
