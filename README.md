@@ -117,8 +117,11 @@ listed in `signoff/pending`, so the last line of each run is the verdict to read
 prints `signoff/pending` and runs `make test`. In `.ci/run` on a clean clone with an empty HOME here
 (eight cores), pytest and the core's run took a few minutes, and the spec phase of the
 buffer's run 2,846 s, most of it the loop bench and the model bench (about ten minutes a
-corner on the extracted core); the faults check follows, and was still running at the end
-of this release's work. That is above the 30 minutes aimed for.
+corner on the extracted core), and the whole run 75 minutes, above the 30 minutes aimed
+for. Its faults check failed on miller_quarter_model: with the Miller units quartered, the
+model fit at tt stopped on the end of its onset grid and gave no figure. The grid was
+widened after that run (note model-holdout), and the change has not been through
+`.ci/run`.
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and
