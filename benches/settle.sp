@@ -13,11 +13,13 @@ vphib phib 0 0
 
 .save v(source) v(out) v(xdut.xopamp.ba) v(xdut.xopamp.bb)
 
+* steps of 2 ns at most: against 0.2 ns the settling times at tt (extracted core) moved
+* by 0.08 ns, and the run took a fifth of the time
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 3u
+tran 0.2n 3u 0 2n
 let vin = v(source)
 let vout = v(out)
 let ba = v(xdut.xopamp.ba)

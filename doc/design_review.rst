@@ -48,8 +48,9 @@ the schematic netlists of commit 9374032.
        5 um fingers, set with the loop bench on the schematic at the three
        corners. The unity-gain frequency stays within -14.3% and +14.7% of its
        mid-rail value.
-     - loop bench, ugf_dev_pct and pm_deg on a 10 mV grid from 0.15 V to
-       VDD-0.15 V at every corner (rows ugf_flatness, phase_margin)
+     - loop bench, ugf_dev_pct and pm_deg from 0.15 V to VDD-0.15 V at
+       every corner, in steps of 25 mV or less and 10 mV or less within
+       150 mV of each switch level (rows ugf_flatness, phase_margin)
    * - DR2
      - nx1 set by an open-loop replica drifts 10 to 40 mV from vref_a because
        the floating current source's current follows common mode, which gives
@@ -86,7 +87,11 @@ the schematic netlists of commit 9374032.
      - Nine common-mode points 170 to 200 mV apart step over both handovers,
        so a gm bump and its phase-margin dip are never printed.
      - serious
-     - The loop bench steps the common mode by 10 mV over the whole range.
+     - The loop bench steps the common mode by 25 mV or less, and by 10 mV
+       or less within 150 mV of each switch level (vsw_n, vsw_p, read from
+       the bench's own operating point), where the handovers lie. At
+       ss_cold on the extracted core this grid of 91 points gives the same
+       extremes as the 10 mV grid of 137 points (76.3 degrees, +14.7%).
      - loop bench at every corner (rows ugf_flatness, phase_margin)
    * - DR6
      - With Ib below the pair current, the right cascode cuts off once one pair
@@ -130,7 +135,11 @@ the schematic netlists of commit 9374032.
        as dummies, a quarter of the capacitance, in the schematic and in the
        layout script. It fails the phase-margin row, and a second entry of the
        same patch fails the phase margin of the model fitted to it, so one
-       circuit fault moves a figure of the model.
+       circuit fault moves a figure of the model. That figure comes from the
+       model's open-loop fit alone (bench model_loop), so a large-signal fit
+       that fails on the faulty circuit cannot hide it: 42.8, 46.8 and 31.4
+       degrees at tt, ss_cold and ff_hot against 81.9 degrees unpatched at
+       tt (signoff sim of model_loop, extracted core).
      - the faults check of ``signoff/zaro.toml`` (miller_quarter and
        miller_quarter_model)
    * - DR10

@@ -5,55 +5,47 @@
 
 namespace eval layout {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable cell ""
-    variable ports {}
-    variable scratch ""
     variable devices {}
     variable labels {}
 }
 
-proc layout::internal {um} {
-    return [expr {int(round($um * 200.0))}]
-}
-
-proc layout::um {internal} {
-    return [expr {$internal / 200.0}]
-}
+proc layout::internal {um} {expr {int(round($um * 200.0))}}
+proc layout::um {internal} {expr {$internal / 200.0}}
 
 # New cell; ports in the order of the schematic's subcircuit
 proc layout::start {cell ports} {
     variable root
-    set layout::cell $cell
-    set layout::ports $ports
-    set layout::devices {}
-    set layout::labels {}
-    file mkdir [file join $root build layout]
-    file delete -force [file join $root build layout $cell.mag]
-    set layout::scratch [file join $root build layout cells $cell]
-    file delete -force $layout::scratch
-    file mkdir $layout::scratch
+    variable scratch [file join $root build layout cells $cell]
+    set ::layout::cell $cell
+    set ::layout::ports $ports
+    file delete -force [file join $root build layout $cell.mag] $scratch
+    file mkdir $scratch
     load ${cell}_draft -force
     snap internal
     box values 0 0 0 0
 }
 
 proc layout::rect {layer x1 y1 x2 y2} {
-    set a [internal [expr {min($x1, $x2)}]]
-    set b [internal [expr {min($y1, $y2)}]]
-    set c [internal [expr {max($x1, $x2)}]]
-    set d [internal [expr {max($y1, $y2)}]]
-    box values $a $b $c $d
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
     paint $layer
+}
+
+proc layout::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Upright bar of the given width centred on x
+proc layout::stripe {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Manhattan path of the given width through x y pairs, each segment horizontal or vertical
 proc layout::path {layer width args} {
     set half [expr {$width / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        if {$x2 eq ""} break
-        if {$x1 != $x2 && $y1 != $y2} {
-            error "path segment ($x1 $y1) to ($x2 $y2) is not straight"
-        }
+        if {$x1 != $x2 && $y1 != $y2} {error "path segment ($x1 $y1) to ($x2 $y2) is not straight"}
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
@@ -70,13 +62,24 @@ proc layout::via {from to x y} {
     set last [lsearch $order $to]
     if {$first < 0 || $last < 0 || $first >= $last} {error "via from $from to $to"}
     for {set index $first} {$index < $last} {incr index} {
-        set half [expr {[lindex $sizes $index] / 2.0}]
         set pad [expr {[lindex $pads $index] / 2.0}]
-        foreach layer [list [lindex $order $index] [lindex $order [expr {$index + 1}]]] {
-            rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        }
-        rect [lindex $cuts $index] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        square [lindex $order $index] $x $y $pad
+        square [lindex $order $index+1] $x $y $pad
+        square [lindex $cuts $index] $x $y [expr {[lindex $sizes $index] / 2.0}]
     }
+}
+
+# Metal1 to metal2 at (x, y), and a metal2 run to a metal3 strip at y = strip
+proc layout::to_strip {x y strip} {
+    via metal1 metal2 $x $y
+    path metal2 0.4 $x $y $x $strip
+    via metal2 metal3 $x $strip
+}
+
+# Metal1 bar 0.4 um wide at x from y to a via stack on a metal3 strip at y = strip
+proc layout::bar_to_strip {x y strip} {
+    stripe metal1 $x $y $strip 0.4
+    via metal1 metal3 $x $strip
 }
 
 # Reads the boxes of a generated cell, layer by layer, in internal units of 5 nm.
@@ -101,19 +104,18 @@ proc layout::read_mag {path} {
 # finger width. Returns a dict: box {x1 y1 x2 y2}, and for a MOS device its
 # columns (x of each diffusion contact column, left to right, with its bottom
 # and top), its gate contacts (x y), and the y of the gate contact rows above
-# (top) and below (bottom). Short fingers get their gate contacts staggered
-# above and below.
+# (top) and below (bottom), or for another device the offset of its origin.
+# Short fingers get their gate contacts staggered above and below.
 proc layout::device {name model x y args} {
     variable scratch
-    set parameters $args
-    if {[string match *fet* $model]} {
-        set parameters [dict merge {guard 0 topc 1 botc 1} $args]
-    }
+    set mos [string match *fet* $model]
+    set defaults [expr {$mos ? {guard 0 topc 1 botc 1} : {}}]
     box values [internal $x] [internal $y] [internal $x] [internal $y]
-    magic::gencell sky130::$model $name {*}$parameters
+    magic::gencell sky130::$model $name {*}[dict merge $defaults $args]
     select cell $name
     set placed [box values]
     select clear
+    lappend layout::devices "$name $model $args"
 
     set definition [instance list celldef $name]
     set path [file join $scratch $definition.mag]
@@ -125,25 +127,17 @@ proc layout::device {name model x y args} {
         snap internal
     }
     set layers [read_mag $path]
-    set extent {}
+    set lefts {}
+    set bottoms {}
     dict for {layer boxes} $layers {
         if {$layer in {checkpaint properties}} continue
-        foreach item $boxes {
-            lassign $item x1 y1 x2 y2
-            if {$extent eq ""} {set extent $item; continue}
-            lassign $extent a b c d
-            set extent [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-        }
+        lappend lefts {*}[lmap item $boxes {lindex $item 0}]
+        lappend bottoms {*}[lmap item $boxes {lindex $item 1}]
     }
-    set dx [expr {[lindex $placed 0] - [lindex $extent 0]}]
-    set dy [expr {[lindex $placed 1] - [lindex $extent 1]}]
-    set result [dict create name $name model $model box [lmap v $placed {um $v}]]
-    lappend layout::devices [list $name $model $args]
-    if {![string match *fet* $model]} {
-        dict set result layers $layers
-        dict set result offset [list [um $dx] [um $dy]]
-        return $result
-    }
+    set dx [expr {[lindex $placed 0] - [tcl::mathfunc::min {*}$lefts]}]
+    set dy [expr {[lindex $placed 1] - [tcl::mathfunc::min {*}$bottoms]}]
+    set box [lmap v $placed {um $v}]
+    if {!$mos} {return [dict create box $box offset [list [um $dx] [um $dy]]]}
 
     # gate contacts sit on poly contacts, the rest are diffusion columns
     set columns {}
@@ -163,41 +157,28 @@ proc layout::device {name model x y args} {
             lappend columns [list $x [um [expr {$y1 + $dy}]] [um [expr {$y2 + $dy}]]]
         }
     }
-    set columns [lsort -unique -real -index 0 $columns]
-    set rows [lsort -unique -real [lmap gate $gates {lindex $gate 1}]]
-    dict set result columns $columns
-    dict set result gates [lsort -real -index 0 $gates]
-    dict set result bottom [lindex $rows 0]
-    dict set result top [lindex $rows end]
-    return $result
+    set rows [lsort -real [lmap gate $gates {lindex $gate 1}]]
+    return [dict create box $box columns [lsort -unique -real -index 0 $columns] \
+        gates [lsort -real -index 0 $gates] bottom [lindex $rows 0] top [lindex $rows end]]
 }
 
 # x of a device's source or drain columns. Columns alternate from a source on the left.
 proc layout::terminals {device kind} {
-    set found {}
-    set index 0
-    foreach column [dict get $device columns] {
-        set even [expr {$index % 2 == 0}]
-        if {($kind eq "source" && $even) || ($kind eq "drain" && !$even)} {
-            lappend found [lindex $column 0]
-        }
-        incr index
-    }
-    return $found
+    set columns [lrange [dict get $device columns] [expr {$kind eq "drain"}] end]
+    return [lmap {column -} $columns {lindex $column 0}]
 }
 
 # Metal1 stubs from each source or drain column of a device to a metal2 strap at y,
 # the strap running across all of them
-proc layout::strap {device kind y {width 0.4}} {
+proc layout::strap {device kind y} {
     set xs [terminals $device $kind]
-    set column [lindex [dict get $device columns] 0]
-    lassign $column - bottom top
+    lassign [lindex [dict get $device columns] 0] - bottom top
+    set end [expr {min(max($y, $bottom), $top)}]
     foreach x $xs {
-        set end [expr {$y > $top ? $top : ($y < $bottom ? $bottom : $y)}]
         path metal1 0.26 $x $end $x $y
         via metal1 metal2 $x $y
     }
-    path metal2 $width [expr {[lindex $xs 0] - 0.2}] $y [expr {[lindex $xs end] + 0.2}] $y
+    path metal2 0.4 [expr {[lindex $xs 0] - 0.2}] $y [expr {[lindex $xs end] + 0.2}] $y
     return $xs
 }
 
@@ -207,10 +188,7 @@ proc layout::gates {device side} {
     lassign [dict get $device box] x1 - x2 -
     set bar [expr {$side eq "left" ? $x1 - 0.35 : $x2 + 0.35}]
     set rows {}
-    foreach gate [dict get $device gates] {
-        lassign $gate x y
-        dict lappend rows $y $x
-    }
+    foreach {x y} [concat {*}[dict get $device gates]] {dict lappend rows $y $x}
     dict for {y xs} $rows {
         set xs [lsort -real [concat $xs $bar]]
         path metal1 0.23 [lindex $xs 0] $y [lindex $xs end] $y
@@ -220,36 +198,29 @@ proc layout::gates {device side} {
     return $bar
 }
 
-# Tap ring whose outer edge is the given box (ptap on p substrate, ntap in an
-# n-well): a 0.17 um tap under li and metal1 on all four sides, the contacts
-# stopping 0.3 um short of the corners
-proc layout::ring {kind x1 y1 x2 y2} {
-    if {$kind eq "ptap"} {
-        set diffusion psd
-        set contact psc
+# Tap bar (ptap or ntap) under li and metal1, its contacts stopping 0.3 um short of
+# its ends
+proc layout::tap_bar {kind x1 y1 x2 y2} {
+    lassign [expr {$kind eq "ptap" ? "psd psc" : "nsd nsc"}] diffusion contact
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set cut [list [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2]
     } else {
-        set diffusion nsd
-        set contact nsc
+        set cut [list $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]]
     }
-    set width 0.17
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}] h] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2 h] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2 v] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2 v]]
-    foreach side $sides {
-        lassign $side a b c d direction
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 [expr {$a - 0.03}] [expr {$b - 0.03}] [expr {$c + 0.03}] [expr {$d + 0.03}]
-        if {$direction eq "h"} {
-            set cut [list [expr {$a + 0.3}] $b [expr {$c - 0.3}] $d]
-        } else {
-            set cut [list $a [expr {$b + 0.3}] $c [expr {$d - 0.3}]]
-        }
-        rect $contact {*}$cut
-        rect viali {*}$cut
-    }
+    rect $contact {*}$cut
+    rect viali {*}$cut
+}
+
+# Tap ring whose outer edge is the given box, ptap on p substrate or ntap in an
+# n-well, a 0.17 um tap bar on each side
+proc layout::ring {kind x1 y1 x2 y2} {
+    tap_bar $kind $x1 $y1 $x2 [expr {$y1 + 0.17}]
+    tap_bar $kind $x1 [expr {$y2 - 0.17}] $x2 $y2
+    tap_bar $kind $x1 $y1 [expr {$x1 + 0.17}] $y2
+    tap_bar $kind [expr {$x2 - 0.17}] $y1 $x2 $y2
     if {$kind eq "ntap"} {
         rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
     }
@@ -259,9 +230,23 @@ proc layout::ring {kind x1 y1 x2 y2} {
 proc layout::pin {net layer x y {size 0.6}} {
     variable ports
     if {[lsearch -exact $ports $net] < 0} {error "$net is not a port of $layout::cell"}
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    lappend layout::labels [list $net $layer $x $y $half]
+    square $layer $x $y [expr {$size / 2.0}]
+    lappend layout::labels $net $layer [box values]
+}
+
+# Metal3 pin pad at (x, y) on a via stack from the given layer
+proc layout::pad {net x y {from metal2}} {
+    via $from metal3 $x $y
+    pin $net metal3 $x $y 0.8
+}
+
+# Metal3 strips for vss along the bottom edge and vdd along the top, with their pins at x
+proc layout::supplies {width height x {order {vss vdd}}} {
+    rect metal3 0 0 $width 1
+    rect metal3 0 [expr {$height - 1}] $width $height
+    foreach net $order {
+        pin $net metal3 $x [expr {$net eq "vss" ? 0.5 : $height - 0.5}] 0.8
+    }
 }
 
 # A finished cell placed with its origin at (x, y)
@@ -285,10 +270,8 @@ proc layout::finish {{flat 1}} {
         cellname rename ${cell}_draft $cell
     }
     snap internal
-    foreach item $layout::labels {
-        lassign $item net layer x y half
-        box values [internal [expr {$x - $half}]] [internal [expr {$y - $half}]] \
-            [internal [expr {$x + $half}]] [internal [expr {$y + $half}]]
+    foreach {net layer box} $layout::labels {
+        box values {*}$box
         label $net c $layer
         port make [expr {[lsearch -exact $layout::ports $net] + 1}]
     }
@@ -298,16 +281,13 @@ proc layout::finish {{flat 1}} {
 
     # list of drawn devices, which a test compares with the schematic
     set handle [open [file join $root build layout $cell.devices] w]
-    foreach item $layout::devices {
-        lassign $item name model parameters
-        puts $handle "$name $model $parameters"
-    }
+    foreach line $layout::devices {puts $handle $line}
     close $handle
     puts "wrote $path"
 }
 
-# Two small sets of short hands, each shared by two leaves: wiring by columns for the
-# summing stage and Boost B, rows of units for the input stage and Boost A. A leaf
+# Two small sets of short hands: wiring by columns for the summing stage, Boost B
+# and the output stage, rows of units for the input stage and Boost A. A leaf
 # imports the set it uses.
 namespace eval layout::columns {
     namespace export *
@@ -325,10 +305,11 @@ namespace eval layout::columns {
     }
 
     # Wire of several legs, each leg in one metal and starting where the last ended,
-    # with a via at every change of metal
+    # with a via at every change of metal. With -via first, a via ends the wire too.
     proc route {args} {
         set last {}
-        foreach {layer points} $args {
+        set end [expr {[lindex $args 0] eq "-via"}]
+        foreach {layer points} [lrange $args $end end] {
             if {$last ne ""} {
                 v1 {*}$last
                 set points [concat $last $points]
@@ -336,6 +317,7 @@ namespace eval layout::columns {
             $layer {*}$points
             set last [lrange $points end-1 end]
         }
+        if {$end} {v1 {*}$last}
     }
 
     # Gate contacts joined in metal1; returns a y for a via clear of the column ends
@@ -363,10 +345,58 @@ namespace eval layout::columns {
         m1 [col $device 0] $far [col $device 1] $far
         m1 [col $device $outer] [expr {($bottom + $top) / 2}] $x [expr {($bottom + $top) / 2}]
     }
+
+    # Row of two-finger units at y in common centroid, between a dummy at each end
+    # (x in ends) whose outer column is stubbed to the ring side at the x in rings.
+    # Each unit takes its kind's device from names, numbered in turn, its source on
+    # a strap at y = supply and its gates joined to a trunk at y = trunk. Returns
+    # kind and unit for each unit.
+    proc centroid_row {model size y top ends rings xs order names supply trunk} {
+        global count dummies
+        set sides [list topc $top botc [expr {!$top}]]
+        foreach x $ends ring $rings outer {0 1} {
+            set device [layout::device dummy_[incr dummies] $model $x $y {*}$size nf 1 {*}$sides]
+            dummy $device $outer $ring
+        }
+        set placed {}
+        foreach kind $order x $xs {
+            set name [dict get $names $kind]
+            set unit [layout::device ${name}_[incr count($name)] $model $x $y {*}$size nf 2 \
+                {*}$sides]
+            layout::strap $unit source $supply
+            gate $unit
+            m1 [col $unit 1] [dict get $unit top] [col $unit 1] $trunk
+            lappend placed $kind $unit
+        }
+        return $placed
+    }
 }
 
 namespace eval layout::rows {
     namespace export *
+
+    # Wire through the points, horizontal runs on metal2 and vertical runs on metal1
+    # unless a layer name comes before the point. Vias at both ends and at each
+    # change of layer.
+    proc route {args} {
+        set points {}
+        set layer ""
+        set previous ""
+        foreach item $args {
+            if {[string match metal* $item]} {set layer $item; continue}
+            lappend points $item
+            if {[llength $points] < 4 || [llength $points] % 2} continue
+            lassign [lrange $points end-3 end] x1 y1 x2 y2
+            if {$layer eq ""} {set layer [expr {$y1 == $y2 ? "metal2" : "metal1"}]}
+            layout::path $layer 0.3 $x1 $y1 $x2 $y2
+            if {$previous ni [list "" $layer]} {layout::via metal1 metal2 $x1 $y1}
+            set previous $layer
+            set layer ""
+        }
+        layout::via metal1 metal2 {*}[lrange $points 0 1]
+        layout::via metal1 metal2 {*}[lrange $points end-1 end]
+    }
+
     # Dummy under a sheet of metal1, so drain, gate and source take the net it touches
     proc dummy {model x y args} {
         global dummies
@@ -375,20 +405,24 @@ namespace eval layout::rows {
         return $device
     }
 
-    # Units left to right from x, each a name and its finger count, gap between boxes
+    # Units left to right from x between two one-finger dummies, each unit a name and
+    # its finger count, gap between boxes. Returns the units that are not dummies.
     proc row {x y gap model parameters units} {
         set placed {}
-        foreach {name nf} $units {
+        foreach {name nf} [list dummy 1 {*}$units dummy 1] {
             if {$name eq "dummy"} {
                 set device [dummy $model $x $y {*}$parameters nf $nf]
             } else {
                 set device [layout::device $name $model $x $y {*}$parameters nf $nf]
+                lappend placed $device
             }
-            lappend placed $device
             set x [expr {[lindex [dict get $device box] 2] + $gap}]
         }
         return $placed
     }
+
+    # Source or drain straps of several devices at one y
+    proc straps {devices kind y} {foreach device $devices {layout::strap $device $kind $y}}
 
     # Metal1 from each source or drain column of the devices to y
     proc tie {devices kind y} {

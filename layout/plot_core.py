@@ -1,5 +1,5 @@
-# Filled, layer-coloured picture of the core layout from the GDS that Magic writes
-#   klayout -zz -rd gds=build/layout/zaro_core.gds -rd out=doc/plots/zaro_core_layout.png -r layout/plot_core.py
+# Filled, layer-coloured picture of the core layout from the GDS that Magic writes,
+# run by make layout_plot
 import pya
 
 # GDS layer and datatype: colour and dither pattern (0 solid, others stippled)

@@ -8,49 +8,25 @@ set nfet sky130_fd_pr__nfet_01v8_lvt
 namespace import -force layout::columns::*
 
 # Supply strips and pins; pbias has no device here and is a bare pad
-layout::rect metal3 0 0 70 1
-layout::rect metal3 0 67 70 68
-layout::pin vss metal3 20 0.5 0.8
-layout::pin vdd metal3 20 67.5 0.8
+layout::supplies 70 68 20
 layout::pin pbias metal3 0.5 9 0.8
-foreach {net x y} {nbias 0.5 6  pcasc 0.5 12  ncasc_fixed 0.5 15  inp 69.5 4  inn 69.5 7  out 69.5 30} {
-    layout::via metal2 metal3 $x $y
-    layout::pin $net metal3 $x $y 0.8
-}
-foreach x {10 35 60} {
-    layout::rect metal1 [expr {$x - 0.2}] 66.4 [expr {$x + 0.2}] 67.5
-    layout::via metal1 metal3 $x 67.5
-}
-foreach x {4.4 7.5 56.0 63.0} {
-    v1 $x 2.98
-    m2 $x 2.98 $x 0.5
-    layout::via metal2 metal3 $x 0.5
-}
+foreach {net x y} {nbias 0.5 6  pcasc 0.5 12  ncasc_fixed 0.5 15
+        inp 69.5 4  inn 69.5 7  out 69.5 30} {layout::pad $net $x $y}
+foreach x {10 35 60} {layout::bar_to_strip $x 66.4 67.5}
+foreach x {4.4 7.5 56.0 63.0} {layout::to_strip $x 2.98 0.5}
 
 # M4 (A), M5 (B) and their bias diode M13 (C) in one common centroid of
 # two-finger units, a dummy at each row end, gates facing a pbias_b trunk
 layout::ring ntap 2.4 22.0 67.9 66.5
-set count(M4) 0
-set count(M5) 0
-set count(M13) 0
 set dummies 0
 foreach {y top order levels} {
     22.94 1 {A B C C B A} {2.0 8.0 14.0}
     44.75 0 {C A B B A C} {18.81 12.81 6.81}} {
     lassign [lmap level $levels {expr {$y + $level}}] supply fold_p fold_n
-    set sides [list topc $top botc [expr {!$top}]]
-    set first [layout::device dummy_[incr dummies] $pfet 4.645 $y w 20 l 4 nf 1 {*}$sides]
-    set last [layout::device dummy_[incr dummies] $pfet 60.415 $y w 20 l 4 nf 1 {*}$sides]
-    dummy $first 0 2.5
-    dummy $last 1 67.8
     set drains(A) {}
     set drains(B) {}
-    foreach kind $order x {8.935 17.515 26.095 34.675 43.255 51.835} {
-        set name [dict get {A M4 B M5 C M13} $kind]
-        set unit [layout::device ${name}_[incr count($name)] $pfet $x $y w 20 l 4 nf 2 {*}$sides]
-        layout::strap $unit source $supply
-        gate $unit
-        m1 [col $unit 1] [dict get $unit top] [col $unit 1] 44.25
+    foreach {kind unit} [centroid_row $pfet {w 20 l 4} $y $top {4.645 60.415} {2.5 67.8} \
+            {8.935 17.515 26.095 34.675 43.255 51.835} $order {A M4 B M5 C M13} $supply 44.25] {
         if {$kind eq "C"} {
             to_gate $unit 1
         } else {
@@ -63,8 +39,7 @@ foreach {y top order levels} {
     m2 [lindex $drains(B) 0] $fold_n 65.5 $fold_n
     hop m1 65.5 $fold_n 66.9 $fold_n
 }
-route m1 {56.45 44.25 3.6 44.25} m2 {1.3 44.25 1.3 20.1} m1 {50.775 20.1}
-v1 50.775 20.1
+route -via m1 {56.45 44.25 3.6 44.25} m2 {1.3 44.25 1.3 20.1} m1 {50.775 20.1}
 
 # n tap between the rows, joined to the ring in li, to keep every p diffusion
 # of the 20 um rows within the latch-up distance of a tap
@@ -81,19 +56,16 @@ foreach x {12.0 30.0} {hop m2 $x 19.48 $x 22.1}
 
 # Mirror M8, M9 under its cascodes M10, M11
 layout::ring ptap 2.55 2.9 8.22 13.71
-set M8 [layout::device M8 $nfet 3.5 3.84 w 2 l 1 nf 1 topc 1 botc 0]
-set M9 [layout::device M9 $nfet 5.7 3.84 w 2 l 1 nf 1 topc 1 botc 0]
-set M10 [layout::device M10 $nfet 3.5 7.2 w 5 l 1 nf 1 topc 1 botc 0]
-set M11 [layout::device M11 $nfet 5.7 7.2 w 5 l 1 nf 1 topc 1 botc 0]
-foreach device [list $M8 $M9 $M10 $M11] {gate $device}
+foreach {name x y w} {M8 3.5 3.84 2  M9 5.7 3.84 2  M10 3.5 7.2 5  M11 5.7 7.2 5} {
+    gate [layout::device $name $nfet $x $y w $w l 1 nf 1 topc 1 botc 0]
+}
 m1 3.945 6.245 6.835 6.245
 m1 3.945 12.605 6.835 12.605
 m1 4.935 7.39 4.935 6.245
 foreach x {3.645 5.845} {m1 $x 4.03 $x 2.98}
 hop m2 4.935 5.0 4.29 5.0 4.29 8.5 3.645 8.5
 hop m2 7.135 5.0 6.49 5.0 6.49 8.5 5.845 8.5
-m2 0.5 15 6.0 15 6.0 12.705
-v1 6.0 12.705
+route -via m2 {0.5 15 6.0 15 6.0 12.705}
 
 # Cascodes M6 and M7 mirrored about x = 18.15, the clamp M12 and the resistor M15
 layout::ring ntap 10.6 2.9 32.48 19.59
@@ -110,24 +82,17 @@ m1 16.925 4.02 19.375 4.02
 m1 27.925 4.21 27.925 2.98
 
 # pcasc and nbias along the bottom edge
-route m2 {0.5 12 2.0 12 2.0 2.35} m1 {18.15 2.35} m2 {18.15 3.92}
-v1 18.15 3.92
-route m2 {0.5 6 1.3 6 1.3 1.7} m1 {51.2 1.7} m2 {51.2 3.905}
-v1 51.2 3.905
+route -via m2 {0.5 12 2.0 12 2.0 2.35} m1 {18.15 2.35} m2 {18.15 3.92}
+route -via m2 {0.5 6 1.3 6 1.3 1.7} m1 {51.2 1.7} m2 {51.2 3.905}
 
 # mirror, out, the folds, pbias_b to M12 and vss to M12 and M15
-v1 4.935 12.0
-m2 4.935 12.0 13.205 12.0
-m2 7.135 10.0 33.4 10.0
-v1 7.135 10.0
+route -via m2 {13.205 12.0 4.935 12.0}
+route -via m2 {33.4 10.0 7.135 10.0}
 m2 14.545 20.75 14.545 16.5
 m2 21.755 21.4 21.755 17.5
 hop m2 26.18 20.1 26.18 11.33
-v1 26.575 9.3
-m2 26.575 9.3 26.575 0.5
-layout::via metal2 metal3 26.575 0.5
-v1 29.57 7.57
-m2 29.57 7.57 26.575 7.57
+layout::to_strip 26.575 9.3 0.5
+route -via m2 {26.575 7.57 29.57 7.57}
 
 # C6 beside M15: top plate out, bottom plate comp
 layout::device C6 sky130_fd_pr__cap_mim_m3_1 35.0 3.0 w 10 l 10
@@ -142,7 +107,8 @@ route m2 {33.4 10.0 33.4 15.0} m1 {68.7 15.0} m2 {68.7 30 69.5 30}
 
 # Input pair M3, M2 side by side between dummies, with the tail M1 and the sink M14
 layout::ring ptap 47.4 2.9 64.56 11.35
-foreach name {M14 M1 dummy_5 M3 M2 dummy_6} x {48.34 51.52 54.9 57.28 59.66 62.04} w {5 5 6 6 6 6} l {2 2 1 1 1 1} {
+foreach {name x w l} {M14 48.34 5 2  M1 51.52 5 2  dummy_5 54.9 6 1  M3 57.28 6 1  M2 59.66 6 1
+        dummy_6 62.04 6 1} {
     set $name [layout::device $name $nfet $x 3.84 w $w l $l nf 1 topc 0 botc 1]
 }
 foreach device [list $M14 $M1 $M3 $M2] {gate $device}
@@ -161,8 +127,7 @@ m2 61.095 9.4 66.1 9.4
 m2 50.775 8.0 50.775 20.1
 
 # inp straight in, inn over M2 and down the gap in metal1
-m2 69.5 4 60.45 4 60.45 3.905
-v1 60.45 3.905
+route -via m2 {69.5 4 60.45 4 60.45 3.905}
 route m2 {69.5 7 59.26 7} m1 {59.26 4.005 58.415 4.005}
 
 layout::finish

@@ -16,13 +16,8 @@ layout::place zaro_boost_b boost_b 0 98
 layout::place zaro_summing summing 78 0
 layout::place zaro_output output 132 0
 
-proc track {y x1 x2} {
-    layout::path metal3 0.4 $x1 $y $x2 $y
-}
-
-proc trunk {x y1 y2} {
-    layout::path metal4 0.6 $x $y1 $x $y2
-}
+proc track {y x1 x2} {layout::path metal3 0.4 $x1 $y $x2 $y}
+proc trunk {x y1 y2} {layout::path metal4 0.6 $x $y1 $x $y2}
 
 # metal3 from a pin to a metal4 trunk
 proc tap {x y trunk_x} {
@@ -45,19 +40,17 @@ foreach y {0.5 32.5 98.5} {layout::via metal3 metal4 68.0 $y}
 # mirror N inside the summing stage, so nx1 gets two dummy fingers beside its
 # stub that bring the two within a few percent.
 foreach {y net} {41 nx1 44 nx2 84 px1 87 px2} {track $y 69.5 78.5}
-tap 69.5 102 71.5
-tap 69.5 105 72.5
-trunk 71.5 84 102
-trunk 72.5 87 105
-layout::via metal3 metal4 71.5 84
-layout::via metal3 metal4 72.5 87
+foreach {x y1 y2} {71.5 84 102  72.5 87 105} {
+    trunk $x $y1 $y2
+    layout::via metal3 metal4 $x $y1
+    tap 69.5 $y2 $x
+}
 tap 69.5 26 71.5
 trunk 71.5 26 44
 trunk 72.5 0.5 41
 layout::path metal4 0.6 72.5 1.2 69.3 1.2 69.3 24.0
 layout::path metal4 0.6 70.5 1.2 70.5 24.0
-layout::via metal3 metal4 71.5 44
-layout::via metal3 metal4 72.5 41
+foreach {x y} {71.5 44  72.5 41} {layout::via metal3 metal4 $x $y}
 
 # Booster outputs and the cascode gates they drive, as separate pins at the
 # ends of the gap
@@ -75,16 +68,11 @@ foreach y {30 100 110} {track $y 127.5 132.5}
 
 # Bias lines: trunks at the left edge feed the left column's pins, and tracks
 # cross it to the summing and output stages
-trunk 2.0 6 104
-trunk 3.0 9 107
-trunk 4.0 15 113
+foreach {x y1 y2} {2.0 6 104  3.0 9 107  4.0 15 113} {trunk $x $y1 $y2}
 foreach y {6 38 104} {tap 0.5 $y 2.0}
 foreach y {9 41 107} {tap 0.5 $y 3.0}
 foreach y {15 113} {tap 0.5 $y 4.0}
-tap 78.5 53 2.0
-tap 78.5 56 3.0
-tap 132.5 70 2.0
-tap 132.5 73 3.0
+foreach {x y trunk_x} {78.5 53 2.0  78.5 56 3.0  132.5 70 2.0  132.5 73 3.0} {tap $x $y $trunk_x}
 track 50 0.5 78.5
 
 # Ports

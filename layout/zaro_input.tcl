@@ -17,46 +17,6 @@ proc stub {device x y} {
     layout::via metal1 metal2 $x $y
 }
 
-# Wire through the points, horizontal runs on metal2 and vertical runs on metal1
-# unless a layer name comes before the point. Vias at both ends and at each
-# change of layer.
-proc route {args} {
-    set points {}
-    set layer ""
-    set previous ""
-    foreach item $args {
-        if {[string match metal* $item]} {set layer $item; continue}
-        lappend points $item
-        if {[llength $points] < 4 || [llength $points] % 2} continue
-        lassign [lrange $points end-3 end] x1 y1 x2 y2
-        if {$layer eq ""} {set layer [expr {$y1 == $y2 ? "metal2" : "metal1"}]}
-        layout::path $layer 0.3 $x1 $y1 $x2 $y2
-        if {$previous ni [list "" $layer]} {layout::via metal1 metal2 $x1 $y1}
-        set previous $layer
-        set layer ""
-    }
-    layout::via metal1 metal2 {*}[lrange $points 0 1]
-    layout::via metal1 metal2 {*}[lrange $points end-1 end]
-}
-
-# Tap bar across a ring, drawn like the ring's sides
-proc tap_bar {kind x1 y1 x2 y2} {
-    lassign [expr {$kind eq "ptap" ? "psd psc" : "nsd nsc"}] diffusion contact
-    foreach layer [list $diffusion locali] {layout::rect $layer $x1 $y1 $x2 $y2}
-    layout::rect metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set cut [list [expr {$x1 + 0.3}] $y1 [expr {$x2 - 0.3}] $y2]
-    } else {
-        set cut [list $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]]
-    }
-    foreach layer [list $contact viali] {layout::rect $layer {*}$cut}
-}
-
-proc pin {net x y} {
-    layout::via metal2 metal3 $x $y
-    layout::pin $net metal3 $x $y 0.8
-}
-
 layout::start zaro_input {vdd vss inp inn px1 px2 nx1 nx2 nbias pbias vsw_p vsw_n}
 set dummies 0
 set n sky130_fd_pr__nfet_01v8_lvt
@@ -65,10 +25,10 @@ set p sky130_fd_pr__pfet_01v8_lvt
 # p pair as a cross-quad, M4 M5 over M5 M4, in an ntap ring on tail_p inside a ptap ring
 layout::ring ptap 38 0.3 67.4 30.24
 layout::ring ntap 38.94 1.24 66.46 29.3
-row 39.65 1.83 0.2 $p {w 1 l 2 topc 0} {dummy 1 dummy 4 dummy 4 dummy 1}
-lassign [row 39.65 3.84 0.2 $p {w 10 l 2 botc 0} {dummy 1 M5_2 4 M4_2 4 dummy 1}] - m5_2 m4_2
-lassign [row 39.65 15.89 0.2 $p {w 10 l 2 topc 0} {dummy 1 M4_1 4 M5_1 4 dummy 1}] - m4_1 m5_1
-row 39.65 26.9 0.2 $p {w 1 l 2 botc 0} {dummy 1 dummy 4 dummy 4 dummy 1}
+row 39.65 1.83 0.2 $p {w 1 l 2 topc 0} {dummy 4 dummy 4}
+lassign [row 39.65 3.84 0.2 $p {w 10 l 2 botc 0} {M5_2 4 M4_2 4}] m5_2 m4_2
+lassign [row 39.65 15.89 0.2 $p {w 10 l 2 topc 0} {M4_1 4 M5_1 4}] m4_1 m5_1
+row 39.65 26.9 0.2 $p {w 1 l 2 botc 0} {dummy 4 dummy 4}
 
 # dummies and sources on tail_p through the ring
 foreach {x1 y1 x2 y2} {39.04 1.34 66.36 3.64  39.04 26.9 66.36 29.2
@@ -94,10 +54,10 @@ route [first $m5_1 drain] 22.5 68.6 22.5 68.6 12
 # n pair as a cross-quad, M1 M2 over M2 M1, in a ptap ring inside a second one
 layout::ring ptap 53.12 29.9 67.4 58.81
 layout::ring ptap 53.86 30.64 66.66 58.07
-row 54.5 31.28 0.4 $n {w 1 l 2 topc 0} {dummy 1 dummy 1 dummy 1 dummy 1}
-lassign [row 54.5 33.15 0.4 $n {w 10 l 2 botc 0} {dummy 1 M2_2 1 M1_2 1 dummy 1}] - m2_2 m1_2
-lassign [row 54.5 44.99 0.4 $n {w 10 l 2 topc 0} {dummy 1 M1_1 1 M2_1 1 dummy 1}] - m1_1 m2_1
-row 54.5 55.86 0.4 $n {w 1 l 2 botc 0} {dummy 1 dummy 1 dummy 1 dummy 1}
+row 54.5 31.28 0.4 $n {w 1 l 2 topc 0} {dummy 1 dummy 1}
+lassign [row 54.5 33.15 0.4 $n {w 10 l 2 botc 0} {M2_2 1 M1_2 1}] m2_2 m1_2
+lassign [row 54.5 44.99 0.4 $n {w 10 l 2 topc 0} {M1_1 1 M2_1 1}] m1_1 m2_1
+row 54.5 55.86 0.4 $n {w 1 l 2 botc 0} {dummy 1 dummy 1}
 foreach {x1 y1 x2 y2} {53.96 30.74 66.56 32.85  53.96 55.86 66.56 57.97
         53.96 32.85 57.08 55.86  63.44 32.85 66.56 55.86
         53.2 31.5 53.95 32  66.6 31.5 67.3 32  53.2 57 53.95 57.5  66.6 57 67.3 57.5
@@ -124,46 +84,46 @@ route [finger $m4_2 2] 15.57 37.4 15.57 37.4 33
 
 # p tail mirror M6 M15 M6 beside M10 and M14, in an ntap ring on vdd
 layout::ring ntap 4.4 1.4 35.66 17.24
-tap_bar ntap 16.3 1.57 16.47 17.07
+layout::tap_bar ntap 16.3 1.57 16.47 17.07
 set m14 [layout::device M14 $p 4.99 2.04 w 10 l 2 nf 1 botc 0]
 set m10 [layout::device M10 $p 8.83 2.04 w 13 l 1 nf 5 botc 0]
-lassign [row 16.83 2.04 0.2 $p {w 10 l 1 botc 0} {dummy 1 M6_1 3 M15 3 M6_2 3 dummy 1}] - m6_1 m15 m6_2
+lassign [row 16.83 2.04 0.2 $p {w 10 l 1 botc 0} {M6_1 3 M15 3 M6_2 3}] m6_1 m15 m6_2
 foreach x1 {16.83 33.13} {layout::rect metal1 $x1 1.5 [expr {$x1 + 1.94}] 2.04}
 tie [list $m14 $m6_1 $m15 $m6_2] source 1.5
-bar $m10
-bar $m14
+foreach device [list $m10 $m14] {bar $device}
 bar $m6_1 $m6_2
 tie [list $m15] drain 12.67
 layout::strap $m10 source 7
-foreach device [list $m6_1 $m6_2] {layout::strap $device drain 7}
+straps [list $m6_1 $m6_2] drain 7
 route 9.155 7 39.02 7
 layout::strap $m10 drain 11
 
 # n tail mirror M3 M13 M3 beside M7, and above it the steering mirror
 # M12 M11 M12 M11 M12 beside M16, in a ptap ring split in four
 layout::ring ptap 4.9 34.4 31.32 52.74
-tap_bar ptap 5.07 45.95 31.15 46.12
-tap_bar ptap 8.56 34.57 8.73 45.95
-tap_bar ptap 8.56 46.12 8.73 52.57
+layout::tap_bar ptap 5.07 45.95 31.15 46.12
+layout::tap_bar ptap 8.56 34.57 8.73 45.95
+layout::tap_bar ptap 8.56 46.12 8.73 52.57
 set m7 [layout::device M7 $n 5.39 35 w 10 l 1 nf 2 topc 0]
-lassign [row 9.31 35 0.4 $n {w 10 l 2 topc 0} {dummy 1 M3_1 2 M13 2 M3_2 2 dummy 1}] - m3_1 m13 m3_2
+lassign [row 9.31 35 0.4 $n {w 10 l 2 topc 0} {M3_1 2 M13 2 M3_2 2}] m3_1 m13 m3_2
 set m16 [layout::device M16 $n 5.54 46.51 w 5 l 2 nf 1 botc 0]
-lassign [row 9.02 46.51 0.4 $n {w 5 l 2 botc 0} {dummy 1 M12_1 1 M11_1 1 M12_2 1 M11_2 1 M12_3 1 dummy 1}] \
-    - m12_1 m11_1 m12_2 m11_2 m12_3
+lassign [row 9.02 46.51 0.4 $n {w 5 l 2 botc 0} {M12_1 1 M11_1 1 M12_2 1 M11_2 1 M12_3 1}] \
+    m12_1 m11_1 m12_2 m11_2 m12_3
 foreach {x1 x2} {9.31 11.89 28.1 30.68} {layout::rect metal1 $x1 45.57 $x2 46.03}
 foreach {x1 x2} {9.02 11.6 26.9 29.48} {layout::rect metal1 $x1 46.03 $x2 46.51}
 tie [list $m3_1 $m13 $m3_2] source 46
 tie [list $m16 $m12_1 $m11_1 $m12_2 $m11_2 $m12_3] source 46.1
-bar $m7
-bar $m16
+foreach device [list $m7 $m16] {bar $device}
 bar $m3_1 $m3_2
 bar $m12_1 $m12_3
 tie [list $m13] drain 35.165
 tie [list $m11_1 $m11_2] drain 51.915
 
 # tail_n from M7, M3 and M12 to both rows of the n pair
-foreach device [list $m7 $m1_2 $m2_2 $m1_1 $m2_1] y {41 41 41 49 49} {layout::strap $device source $y}
-foreach device [list $m3_1 $m3_2 $m12_1 $m12_2 $m12_3] y {41 41 49 49 49} {layout::strap $device drain $y}
+straps [list $m7 $m1_2 $m2_2] source 41
+straps [list $m1_1 $m2_1] source 49
+straps [list $m3_1 $m3_2] drain 41
+straps [list $m12_1 $m12_2 $m12_3] drain 49
 route 5.535 41 60.605 41
 route 14.435 49 60.605 49
 route 52.5 41 52.5 49
@@ -172,17 +132,18 @@ layout::strap $m16 drain 47.5
 
 # p steering mirror M9 M8 M9 M8 M9 in an ntap ring under the vdd strip
 layout::ring ntap 4.4 56.57 41.1 63.64
-lassign [row 4.99 57.19 0.2 $p {w 5 l 2 topc 0} {dummy 1 M9_1 2 M8_1 2 M9_2 3 M8_2 2 M9_3 2 dummy 1}] \
-    - m9_1 m8_1 m9_2 m8_2 m9_3
+lassign [row 4.99 57.19 0.2 $p {w 5 l 2 topc 0} {M9_1 2 M8_1 2 M9_2 3 M8_2 2 M9_3 2}] \
+    m9_1 m8_1 m9_2 m8_2 m9_3
 foreach {x1 x2} {4.99 7.93 37.57 40.51} {layout::rect metal1 $x1 63 $x2 63.55}
 tie [list $m9_1 $m8_1 $m9_2 $m8_2 $m9_3] source 63.55
 bar $m9_1 $m9_3
 tie [list $m8_1 $m8_2] drain 57.37
-foreach device [list $m9_1 $m9_2 $m9_3] {layout::strap $device drain 60}
+straps [list $m9_1 $m9_2 $m9_3] drain 60
 
 # tail_p, nt_g, steer_p, pt_g and steer_n between the blocks
 route [first $m9_1 drain] 60 42 60 42 31.3 metal2 42 29.22
-route 7.605 10 metal1 8.11 10 8.11 16.5 metal2 8.11 17.7 8.11 19 18.85 19 18.85 34 metal2 18.85 35.165
+route 7.605 10 metal1 8.11 10 8.11 16.5 metal2 8.11 17.7 8.11 19 18.85 19 18.85 34 \
+    metal2 18.85 35.165
 route 15.605 11 8.66 11 8.66 16.5 metal2 8.66 17.7 8.66 20 33 20 33 51.915 25.21 51.915
 route 25.95 12.67 metal2 25.95 17.7 25.95 21 34 21 34 47.5 7.975 47.5
 route 6.825 43 1.6 43 1.6 57.37 9.6 57.37
@@ -194,17 +155,13 @@ route 0.5 9 1.6 9 1.6 12.67 6.46 12.67
 route 0.5 12 2.8 12 2.8 35.165 6.18 35.165
 route 0.5 15 2.2 15 2.2 15.67 9.8 15.67
 
-# supplies
-layout::rect metal3 0 0 70 1
-layout::rect metal3 0 63 70 64
+# supplies and pins
 layout::rect metal1 3.9 1.4 4.4 63.64
 foreach x {40 46 52 58 64} {layout::via metal1 metal3 $x 0.4}
 foreach x {6 12 20 28 36} {layout::via metal1 metal3 $x 63.55}
-layout::pin vss metal3 35 0.5 0.8
-layout::pin vdd metal3 35 63.5 0.8
-
-foreach {net y} {nbias 6 pbias 9 vsw_n 12 vsw_p 15 inp 30 inn 33} {pin $net 0.5 $y}
-foreach {net y} {nx1 9 nx2 12 px1 52 px2 55} {pin $net 69.5 $y}
+layout::supplies 70 64 35
+foreach {net y} {nbias 6 pbias 9 vsw_n 12 vsw_p 15 inp 30 inn 33} {layout::pad $net 0.5 $y}
+foreach {net y} {nx1 9 nx2 12 px1 52 px2 55} {layout::pad $net 69.5 $y}
 
 layout::finish
 quit -noprompt

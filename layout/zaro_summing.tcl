@@ -8,30 +8,23 @@ set nfet sky130_fd_pr__nfet_01v8_lvt
 namespace import -force layout::columns::*
 
 # Supply strips and pins
-layout::rect metal3 0 0 50 1
-layout::rect metal3 0 165 50 166
-layout::pin vss metal3 25 0.5 0.8
-layout::pin vdd metal3 25 165.5 0.8
-foreach {net x y from} {
-    nx1 0.5 41 metal1  nx2 0.5 44 metal1  ncasc 0.5 50 metal1  nbias 0.5 53 metal1  pbias 0.5 56 metal1
-    px1 0.5 84 metal1  px2 0.5 87 metal1  ba 0.5 23 metal2  bb 0.5 140 metal2  ng 49.5 10 metal1
-    on 49.5 30 metal2  pcasc 49.5 100 metal2  op 49.5 110 metal2  pg 49.5 150 metal1} {
-    layout::via $from metal3 $x $y
-    layout::pin $net metal3 $x $y 0.8
+layout::supplies 50 166 25
+foreach {net x y from} {nx1 0.5 41 metal1  nx2 0.5 44 metal1  ncasc 0.5 50 metal1
+        nbias 0.5 53 metal1  pbias 0.5 56 metal1  px1 0.5 84 metal1  px2 0.5 87 metal1
+        ba 0.5 23 metal2  bb 0.5 140 metal2  ng 49.5 10 metal1  on 49.5 30 metal2
+        pcasc 49.5 100 metal2  op 49.5 110 metal2  pg 49.5 150 metal1} {
+    layout::pad $net $x $y $from
 }
-foreach {x y1 y2 y} {4 0.5 1.4 0.5  13.5 0.5 1.4 0.5  23 0.5 1.4 0.5  30 0.5 1.4 0.5  36 0.5 1.4 0.5
-        12.5 157.95 165.5 165.5  25 157.95 165.5 165.5  37.5 157.95 165.5 165.5} {
-    layout::rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-    layout::via metal1 metal3 $x $y
-}
+foreach x {4 13.5 23 30 36} {layout::bar_to_strip $x 1.4 0.5}
+foreach x {12.5 25 37.5} {layout::bar_to_strip $x 157.95 165.5}
 
 # Degeneration R1 and R2 as series halves, A B B A, a dummy at each end
 layout::ring ptap 2.3 1.3 24.7 13.04
 foreach name {dummy_1 R1_1 R2_1 R2_2 R1_2 dummy_2} x {3.45 6.9 10.35 13.8 17.25 20.7} {
     layout::device $name sky130_fd_pr__res_high_po_2p85 $x 2.24 l 5.7 guard 0
 }
-foreach x {4.875 8.325 11.775 22.125} {layout::rect metal1 [expr {$x - 0.4}] 11.02 [expr {$x + 0.4}] 12.95}
-foreach x {4.875 22.125} {layout::rect metal1 [expr {$x - 0.4}] 1.4 [expr {$x + 0.4}] 3.32}
+foreach x {4.875 8.325 11.775 22.125} {layout::stripe metal1 $x 11.02 12.95 0.8}
+foreach x {4.875 22.125} {layout::stripe metal1 $x 1.4 3.32 0.8}
 layout::path metal1 1.0 11.775 3.32 15.225 3.32
 hop m2 8.325 3.32 18.675 3.32
 
@@ -49,7 +42,7 @@ m2 10.665 29.99 14.045 29.99
 m2 12.955 36.99 16.335 36.99
 m2 9.575 38.49 19.715 38.49
 m1 7.585 40.395 19.415 40.395
-foreach x {5.0 22.0} {layout::rect metal1 [expr {$x - 0.3}] 12.95 [expr {$x + 0.3}] 27.15}
+foreach x {5.0 22.0} {layout::stripe metal1 $x 12.95 27.15 0.6}
 
 # degen1 straight up, degen2 up the centre gap in metal1 under the degen1 strap
 hop m2 18.675 11.02 18.675 28.99
@@ -57,12 +50,8 @@ hop m2 15.225 11.02 15.225 20.0 13.5 20.0 13.5 28.3
 hop m1 13.5 28.3 13.5 29.99
 
 # nx1 and nx2 from their pins, side by side and of equal length up to the cascodes
-m1 0.5 41 0.5 42.2 12.9 42.2
-v1 12.9 42.2
-m2 12.9 38.49 12.9 45.94
-m1 0.5 44 0.5 43.0 13.9 43.0
-v1 13.9 43.0
-m2 13.9 45.94 13.9 39.29 13.5 39.29
+route m1 {0.5 41 0.5 42.2 12.9 42.2} m2 {12.9 38.49 12.9 45.94}
+route m1 {0.5 44 0.5 43.0 13.9 43.0} m2 {13.9 45.94 13.9 39.29 13.5 39.29}
 hop m1 13.5 39.29 13.5 36.99
 
 # N cascodes M7 and M8 side by side
@@ -74,21 +63,18 @@ dummy $dummy_5 0 8.0
 dummy $dummy_6 1 19.0
 straps $M7 source 45.94 drain 49.44
 straps $M8 source 45.94 drain 51.94
-foreach x {15.5 17.5} {layout::rect metal1 [expr {$x - 0.3}] 41.4 [expr {$x + 0.3}] 43.6}
+foreach x {15.5 17.5} {layout::stripe metal1 $x 41.4 43.6 0.6}
 
 # ncasc from the left; ba up the left edge and over the ring
 set y [gate $M7]
-route m1 {0.5 50 7.4 50} m2 [list 8.9 50 8.9 $y 12.215 $y]
-v1 12.215 $y
+route -via m1 {0.5 50 7.4 50} m2 [list 8.9 50 8.9 $y 12.215 $y]
 set y [gate $M8]
-route m2 {0.5 23 1.3 23 1.3 56.6} m1 {14.785 56.6} m2 [list 14.785 $y]
-v1 14.785 $y
+route -via m2 {0.5 23 1.3 23 1.3 56.6} m1 {14.785 56.6} m2 [list 14.785 $y]
 
 # ng: cascode drain, mirror gates, pin and floating source, up a corridor at x = 38.65
 route m2 {12.215 49.44 19.6 49.44} m1 {38.65 49.44} m2 {38.65 10} m1 {49.5 10}
 v1 18.5 40.495
-route m2 {18.5 40.495 25.0 40.495} m1 {38.65 40.495}
-v1 38.65 40.495
+route -via m2 {18.5 40.495 25.0 40.495} m1 {38.65 40.495}
 m2 38.65 49.44 38.65 60.6
 
 # on to its pin down the right edge
@@ -105,15 +91,14 @@ foreach device [list $M16 $M15] {
     to_gate $device 1
 }
 lassign [dict get $R3 offset] x y
-layout::rect metal1 [expr {$x - 0.3}] 1.4 [expr {$x + 0.3}] [expr {$y - 6.7}]
+layout::stripe metal1 $x 1.4 [expr {$y - 6.7}] 0.6
 hop m2 $x [expr {$y + 6.7}] 32.6 [expr {$y + 6.7}] 32.6 12.0 29.545 12.0
 hop m2 29.545 16.5 31.835 16.5 31.835 13.0
 hop m2 33.645 19.5 37.7 19.5
 
 # nbias from its pin over the n cascodes
 set y [gate $M13]
-route m1 {0.5 53 3.0 53} m2 {3.0 57.6} m1 {34.79 57.6} m2 [list 34.79 $y]
-v1 34.79 $y
+route -via m1 {0.5 53 3.0 53} m2 {3.0 57.6} m1 {34.79 57.6} m2 [list 34.79 $y]
 
 # Floating-source bias, p side, and the floating source M5
 layout::ring ntap 3.5 59.0 41.19 73.69
@@ -135,8 +120,7 @@ m2 33.555 64.5 37.095 64.5
 
 # pbias from its pin into the gate of M14
 set y [gate $M14]
-route m1 {0.5 56 2.2 56} m2 [list 2.2 $y 5.97 $y]
-v1 5.97 $y
+route -via m1 {0.5 56 2.2 56} m2 [list 2.2 $y 5.97 $y]
 
 # vfp down to M13, vfn down to M15 and across to M6
 hop m2 37.885 60.6 36.47 60.6 36.47 21.0 35.935 21.0
@@ -151,16 +135,14 @@ foreach x {43.0 45.0} {
     hop m2 $x 58.83 $x 0.5
     layout::via metal2 metal3 $x 0.5
 }
-m2 38.65 60.6 43.645 60.6
-v1 43.645 60.6
-m2 39.135 63.5 44.435 63.5
-v1 44.435 63.5
+route -via m2 {38.65 60.6 43.645 60.6}
+route -via m2 {39.135 63.5 44.435 63.5}
 
 # pg up past the cascode and both mirror trunks to its pin
 route m2 {39.135 63.5 39.135 150} m1 {49.5 150}
 
 # vdd between the p rings
-foreach x {30.0 32.0} {layout::rect metal1 [expr {$x - 0.3}] 73.6 [expr {$x + 0.3}] 86.1}
+foreach x {30.0 32.0} {layout::stripe metal1 $x 73.6 86.1 0.6}
 layout::rect metal1 17.1 100.6 17.9 102.6
 
 # Cascodes M4 (left) and M3 (right), mirrored about x = 25
@@ -178,11 +160,9 @@ route m1 {0.5 87 0.5 85.1 24.6 85.1} m2 {24.6 91.94}
 
 # bb from the left edge, pcasc from the right edge
 set y [gate $M4]
-m2 0.5 140 1.3 140 1.3 $y 19.0 $y
-v1 19.0 $y
+route -via m2 [list 0.5 140 1.3 140 1.3 $y 19.0 $y]
 set y [gate $M3]
-route m2 {49.5 100 48.7 100 48.7 87.12} m1 {33.3 87.12} m2 [list 30.7 87.12 30.7 $y]
-v1 30.7 $y
+route -via m2 {49.5 100 48.7 100 48.7 87.12} m1 {33.3 87.12} m2 [list 30.7 87.12 30.7 $y]
 
 # bb clamp M17 beside mirror P, near the bb pin: source on bb, gate and drain on
 # pcasc, which comes up the right edge and over the top of mirror P
@@ -204,8 +184,6 @@ m2 30.705 88.94 39.135 88.94
 # Mirror P: four rows of two-finger units, M1 (A) and M2 (B) in a common centroid,
 # gates facing a pg trunk between rows 1 and 2 and between rows 3 and 4
 layout::ring ntap 11.36 102.5 38.64 158.02
-set count(M1) 0
-set count(M2) 0
 set dummies 6
 foreach {y top trunk order levels} {
     103.44 1 116.75 {A B A B A B} {1.2 5.0 8.8}
@@ -213,19 +191,11 @@ foreach {y top trunk order levels} {
     130.46 1 143.77 {B A B A B A} {1.2 5.0 8.8}
     144.27 0 143.77 {A B A B A B} {11.6 7.8 4.0}} {
     lassign [lmap level $levels {expr {$y + $level}}] supply px2 px1
-    set sides [list topc $top botc [expr {!$top}]]
-    set first [layout::device dummy_[incr dummies] $pfet 13.9 $y w 12 l 1.25 nf 1 {*}$sides]
-    set last [layout::device dummy_[incr dummies] $pfet 33.92 $y w 12 l 1.25 nf 1 {*}$sides]
-    dummy $first 0 11.46
-    dummy $last 1 38.54
     set drains(A) {}
     set drains(B) {}
-    foreach kind $order x {15.44 18.52 21.6 24.68 27.76 30.84} {
-        set name [expr {$kind eq "A" ? "M1" : "M2"}]
-        set unit [layout::device ${name}_[incr count($name)] $pfet $x $y w 12 l 1.25 nf 2 {*}$sides]
-        straps $unit source $supply drain [expr {$kind eq "A" ? $px1 : $px2}]
-        gate $unit
-        m1 [col $unit 1] [dict get $unit top] [col $unit 1] $trunk
+    foreach {kind unit} [centroid_row $pfet {w 12 l 1.25} $y $top {13.9 33.92} {11.46 38.54} \
+            {15.44 18.52 21.6 24.68 27.76 30.84} $order {A M1 B M2} $supply $trunk] {
+        layout::strap $unit drain [expr {$kind eq "A" ? $px1 : $px2}]
         lappend drains($kind) [col $unit 1]
     }
     hop m2 14.225 $supply 35.785 $supply

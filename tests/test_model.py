@@ -12,9 +12,9 @@ from zaro.fit import FitError
 from zaro.wrdata import DataError
 
 
-def run(environ):
+def run(environ, argv=()):
     out, err = io.StringIO(), io.StringIO()
-    code = model.main(environ, out, err)
+    code = model.main(environ, out, err, argv)
     return code, out.getvalue(), err.getvalue()
 
 
@@ -208,6 +208,26 @@ def test_loop_deck_reads_the_loop_gain(tmp_path):
 
     admittance = wrdata.read_one(tmp_path / "input.dat", scale="frequency")
     assert admittance["yim"][0] / (2 * math.pi * 1e6) == pytest.approx(0, abs=1e-15)
+
+
+def test_loop_mode_gives_the_margin_from_the_loop_run_alone(tmp_path, monkeypatch):
+    # gain 500 with its pole at 1 kHz crosses near 500 kHz, 90 - 89.89 degrees from that
+    # pole; 500 ohm (rout with rin) and 4 pF put a pole at 80 MHz, which takes 0.36
+    monkeypatch.setattr(model, "transistor_top", lambda environ: STAND_IN)
+    code, out, err = run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}, ["loop"])
+    assert (code, err) == (0, "")
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert list(figures) == ["pm_deg", "ugf_mhz", "fit_residual"]
+    assert float(figures["pm_deg"]) == pytest.approx(89.75, abs=0.05)
+    assert float(figures["ugf_mhz"]) == pytest.approx(0.5, rel=0.02)
+    assert sorted(path.name for path in tmp_path.glob("*.sp")) == ["loop.sp"]
+
+
+@pytest.mark.parametrize("argv", [["slew"], ["loop", "all"]])
+def test_main_refuses_an_unknown_mode(argv):
+    code, out, err = run({}, argv)
+    assert (code, out) == (2, "")
+    assert err.startswith("usage: python3 -m zaro.model [all | loop]")
 
 
 # search grids

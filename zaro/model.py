@@ -19,6 +19,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "zaro.osdi"
 NO_ZERO = 1e15
 ROOM_A, ROOM_B = 0.35, 0.6
+# Largest time step of a step run. The step control at reltol 1e-4 still resolves each
+# edge; on the settle bench at tt (extracted core) 2 ns against 0.2 ns moved the settling
+# times by 0.08 ns and ran five times faster.
+MAX_STEP = "2n"
 ERROR_LINE = re.compile(r"^\s*error\b|\berror:|\bfatal error\b|timestep too small", re.IGNORECASE)
 
 
@@ -185,7 +189,8 @@ def step_deck(top, vdd, name, copies, osdi=False):
         saved += [f"v(source{index})", f"v(out{index})"]
     lines += [f"vphi phi 0 {vdd}", "vphib phib 0 0", f".save {' '.join(saved)}"]
     return "\n".join(lines) + "\n" + control(
-        f"tran 0.2n {durations.pop()}u\nwrdata {name}.dat {' '.join(saved)}", osdi=osdi
+        f"tran 0.2n {durations.pop()}u 0 {MAX_STEP}\nwrdata {name}.dat {' '.join(saved)}",
+        osdi=osdi,
     )
 
 
@@ -213,9 +218,13 @@ def candidates_deck(top, vdd, parameters, candidates, name):
     return step_deck(top + "".join(cards), vdd, name, copies, osdi=True)
 
 
+# Candidates run ten to a deck. One deck's time step follows the fastest edge of all its
+# copies, so the 121 recovery candidates at tt took 600 s in one deck and 3.4 s for ten.
+CANDIDATES_PER_DECK = 10
+
 # Candidates run from the weakest effect up, since the first of equal scores wins.
 ONSET_SHARES = (0, 0.25, 0.5, 1, 1.5, 2, 3, 4, 6, 8)
-ONSET_TIMES = (2e-9, 3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9, 40e-9, 60e-9, 90e-9)
+ONSET_TIMES = (2e-9, 3e-9, 5e-9, 8e-9, 12e-9, 18e-9, 27e-9)
 
 # Recovery candidates form a grid of holds (rows) and time constants (columns). A share
 # below one holds part of the slew current and lets it decay. A delay d holds all of it
@@ -258,19 +267,21 @@ def recovery_name(position):
 
 def try_candidates(folder, top, vdd, parameters, candidates, name, score):
     """Scores of every candidate against the transistors' fit steps, one list per candidate."""
-    simulate(folder, name, candidates_deck(top, vdd, parameters, candidates, name))
+    tried = []
+    for start in range(0, len(candidates), CANDIDATES_PER_DECK):
+        part = f"{name}_{start // CANDIDATES_PER_DECK}"
+        chunk = candidates[start:start + CANDIDATES_PER_DECK]
+        simulate(folder, part, candidates_deck(top, vdd, parameters, chunk, part))
+        record = wrdata.read_one(folder / f"{part}.dat", scale="time")
+        tried += [(record.scale, record[f"out{index}"]) for index in range(len(chunk))]
     reference_time, reference_vin, reference_vout = edge_record(folder / "fit_step.dat")
-    tried = wrdata.read_one(folder / f"{name}.dat", scale="time")
 
     # one uniform time base for both records
-    stop = min(tried.scale[-1], reference_time[-1])
-    time = np.arange(tried.scale[0], stop, 0.2e-9)
+    stop = min(min(times[-1] for times, _ in tried), reference_time[-1])
+    time = np.arange(reference_time[0], stop, 0.2e-9)
     vin = np.interp(time, reference_time, reference_vin)
     ours = np.interp(time, reference_time, reference_vout)
-    return [
-        score(time, vin, ours, np.interp(time, tried.scale, tried[f"out{index}"]))
-        for index in range(len(candidates))
-    ]
+    return [score(time, vin, ours, np.interp(time, times, vout)) for times, vout in tried]
 
 
 def choose_onset(candidates, scores):
@@ -449,20 +460,37 @@ def agreement(folder, vdd, open_loop):
     for index in range(len(holdout_levels(vdd))):
         held_reference += settle_steps(folder / "holdout_transistors.dat", index)
         held_fitted += settle_steps(folder / "holdout_model.dat", index)
-    unity, margin = fit.margin(open_loop)
-
     figures = [("settle_err_pct", fit.settle_error_pct(reference, fitted))]
     figures += [("tran_settle_ns", step.settle * 1e9) for step in reference]
     figures += [("model_settle_ns", step.settle * 1e9) for step in fitted]
     figures.append(("holdout_err_pct", fit.settle_error_pct(held_reference, held_fitted)))
     figures += [("holdout_tran_settle_ns", step.settle * 1e9) for step in held_reference]
     figures += [("holdout_model_settle_ns", step.settle * 1e9) for step in held_fitted]
-    figures += [
+    return figures + loop_figures(open_loop)
+
+
+def loop_figures(open_loop):
+    """Unity-gain frequency and phase margin of the model's fitted open loop."""
+    unity, margin = fit.margin(open_loop)
+    return [
         ("pm_deg", margin),
         ("ugf_mhz", unity / 1e6),
         ("fit_residual", open_loop.residual),
     ]
-    return figures
+
+
+def run_loop(environ):
+    """The small-signal part alone: the open loop that the model takes, fitted and judged.
+
+    It needs only the loop run, so a circuit whose large-signal fits fail still gives
+    the model's phase margin.
+    """
+    folder = run_folder(environ)
+    vdd = supply(environ)()
+    top = transistor_top(environ)
+    simulate(folder, "loop", loop_deck(top, vdd))
+    loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
+    return loop_figures(fit.open_loop(loop.scale, loop["lre"], loop["lim"]))
 
 
 def run(environ):
@@ -484,12 +512,21 @@ def run(environ):
     return agreement(folder, vdd, open_loop)
 
 
-def main(environ=None, out=None, err=None):
+MODES = {"all": lambda environ: run(environ), "loop": lambda environ: run_loop(environ)}
+
+
+def main(environ=None, out=None, err=None, argv=None):
+    """python3 -m zaro.model [loop]: the whole fit, or its open loop alone."""
     environ = os.environ if environ is None else environ
+    argv = sys.argv[1:] if argv is None else argv
     out = out or sys.stdout
     err = err or sys.stderr
+    if len(argv) > 1 or (argv and argv[0] not in MODES):
+        print(f"usage: python3 -m zaro.model [{' | '.join(MODES)}]", file=err)
+        return 2
+    produce = MODES[argv[0] if argv else "all"]
     return guarded(
-        "zaro.model", lambda: run(environ),
+        "zaro.model", lambda: produce(environ),
         (SetupError, SimulationError, DataError, MeasureError, FitError), out, err,
     )
 

@@ -141,7 +141,10 @@ the rule of this release (the best candidate of the grid for each edge, note
 model-holdout) and the model's step decks run again, which gives the model rows above
 except the held-out figures at tt and ff_hot, which are from the bench before that change.
 The model's phase margin is that of mid-rail; the phase-margin row takes the worst over
-common mode (67.9 degrees at ff_hot, towards VDD-0.15 V). The held-out steps miss their
+common mode (67.9 degrees at ff_hot, towards VDD-0.15 V). Its row (model_phase_margin)
+reads a bench of its own, `python3 -m zaro.model loop` (bench model_loop), which runs the
+loop and fits the open loop alone, so it gives a figure even where a large-signal fit
+fails. The held-out steps miss their
 15% (note model-holdout), and the row stands in `signoff/pending`.
 
 Records too long for CI run on the model (`make records`, results in

@@ -25,9 +25,3 @@ corner:
    bench's own scores, then the model's step decks run again with the new picks) gives
    8.6, 4.9 and 9.5% on the compared step at tt, ss_cold and ff_hot, and 54.4% on the
    held-out steps at ss_cold. This rule is kept.
-
-With the Miller units cut to a quarter (the planted fault miller_quarter_model), the
-onset fit at tt chose 27 ns, the end of its grid, and the bench stopped, so the fault
-gave no model figure instead of a failing one (`.ci/run` on a clean clone). The onset
-time grid now runs to 90 ns. The circuit's own picks are 8 and 12 ns, inside the grid
-either way; the faulty circuit's pick with the longer grid has not been run.
