@@ -58,8 +58,10 @@ datasheet: netlists layout $(VENV)/ready
 
 # Records too long for CI, on the model fitted at each corner; written to doc/model_records.md
 RECORD_CORNERS := tt,ss_cold,ff_hot
+# signoff sim exits 1 on a missed row (model_holdout is one), which still leaves every
+# corner's fitted card; zaro.records fails on a card that is missing.
 records: netlists layout model $(VENV)/ready
-	$(RUN) signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --out build/records/fit
+	-$(RUN) signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --out build/records/fit
 	$(RUN) python3 -m zaro.records build/records/fit/spec/model build/records doc/model_records.md
 
 # Tests and the whole sign-off run of the drawn core and of the buffer

@@ -496,5 +496,7 @@ the schematic netlists of commit 9374032.
      - minor
      - M6 W=80 nf=8 with M15 W=40 nf=4 gives 36.9 mV there (schematic). Not
        drawn in this release. The corner ff_hot_low is added to
-       ``signoff/zaro_crossings.toml``.
+       ``signoff/zaro_crossings.toml``, and ``make crossings`` on the extracted
+       core of this release reads 22.0 mV there (M6 at VDD-0.15 V), so the
+       case stands open (doc/crossings.md).
      - ``make crossings`` (saturation bench at ff_hot_low)

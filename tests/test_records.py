@@ -80,7 +80,7 @@ def test_step_settling_keeps_the_reason_of_a_miss(tmp_path):
     wrdata.write(tmp_path / "steps.dat", names, [tuple(columns)])
     results = records.step_settling(tmp_path / "steps.dat")
     assert [size for size, rise, _, _ in results if rise is None] == [0.01, 0.02, 0.05]
-    assert "ends +0.08 mV off the input level" in results[0][3]
+    assert results[0][3].startswith("output ends +0.08 mV off the input level")
     assert all(reason == "" for size, _, _, reason in results if size >= 0.1)
 
 

@@ -109,7 +109,7 @@ def step_settling(path):
         try:
             steps = settle_steps(path, index)
         except OffLevel as error:
-            results.append((size, None, None, str(error)))
+            results.append((size, None, None, str(error).removeprefix(f"{path}: ")))
             continue
         rise = [step.settle for step in steps if step.rising]
         fall = [step.settle for step in steps if not step.rising]

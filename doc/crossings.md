@@ -1,22 +1,17 @@
 # Zaro at the crossings
 
-These results are those of the previous release's circuit and core layout. `make
-crossings` has not been run on this release's redrawn core; the corner ff_hot_low (fast,
-85 C, 1.65 V), where the review found the p tail with 21.9 mV of saturation margin on the
-schematic, has been added to the configuration for the next run.
-
 The three locked corners put slow devices with the cold end, the low supply and high
 passives, and fast devices with the hot end, the high supply and low passives. The
 crossings below take the other combinations that the supply and temperature ranges of
-the Zaro specification allow. Each
-block's shortest bench ran once at each of them, on the extracted core with the schematic
-bias generator, by `make crossings` (configuration `signoff/zaro_crossings.toml`). These
-runs are outside CI.
+the Zaro specification allow. Each block's shortest bench ran once at each of them, on
+this release's extracted core with the schematic bias generator, by `make crossings`
+(configuration `signoff/zaro_crossings.toml`). These runs are outside CI.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_hot | ss | 1.65 V | 85 C | high |
 | ff_cold_low | ff | 1.65 V | -20 C | low |
+| ff_hot_low | ff | 1.65 V | 85 C | low |
 | ss_cold_rc_low | ss | 1.65 V | -20 C | low |
 | ff_hot_rc_high | ff | 1.95 V | 85 C | high |
 | tt_rc_low | tt | 1.8 V | 27 C | low |
@@ -26,32 +21,43 @@ runs are outside CI.
 
 Worst value at each crossing. The block each bench stands for is in brackets.
 
-| Row (block) | Limit | ss_hot | ff_cold_low | ss_cold_rc_low | ff_hot_rc_high | tt_rc_low | tt_rc_high |
-|---|---|---|---|---|---|---|---|
-| Systematic offset, mV (input, summing) | +/-0.25 | -0.007 | -0.006 | 0.002 | -0.233 | -0.007 | -0.009 |
-| Offset span, mV (stretch) | 0.1 | 0.004 | 0.002 | 0.003 | 0.134 | 0.003 | 0.005 |
-| DC gain, dB (summing, boosters) | 90 | 133.3 | 135.3 | 139.3 | 91.9 | 135.4 | 135.9 |
-| Gain asymmetry, dB (stretch) | 2 | 7.0 | 5.4 | 6.1 | 9.8 | 6.4 | 6.0 |
-| Phase margin, deg (whole loop) | 55 | 73.1 | 65.0 | 64.3 | 69.1 | 65.8 | 73.8 |
-| Unity-gain frequency against mid-rail, % (input) | +/-20 | 7.1 | 12.9 | 6.0 | -9.1 | 6.6 | 12.8 |
-| Start-up, us (bias generator) | 10 | 0.38 | 0.13 | 0.42 | 0.17 | 0.07 | 0.22 |
-| Boost A loop phase margin, deg | 45 | 63.3 | 60.7 | 58.3 | 65.4 | 61.1 | 63.2 |
-| Boost B loop phase margin, deg | 45 | 59.9 | 51.6 | 51.7 | 63.2 | 51.1 | 58.0 |
-| Servo loop phase margin, deg | 45 | 81.1 | 79.6 | 79.7 | 81.3 | 79.2 | 81.6 |
-| Saturation margin, mV (summing cascodes, output pair) | 0 | 52.0 | 63.3 | 75.4 | 27.9 | 49.6 | 61.6 |
+| Row (block) | Limit | ss_hot | ff_cold_low | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | tt_rc_low | tt_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| Systematic offset, mV (input, summing) | +/-0.25 | -0.009 | -0.007 | -0.096 | 0.005 | -0.142 | -0.009 | -0.011 |
+| Offset span, mV (stretch) | 0.1 | 0.003 | 0.001 | 0.049 | 0.004 | 0.066 | 0.003 | 0.005 |
+| DC gain, dB (summing, boosters) | 90 | 137.0 | 138.6 | 107.8 | 140.3 | 107.5 | 139.3 | 139.0 |
+| Gain asymmetry, dB (stretch) | 2 | 3.1 | 1.6 | 7.5 | 3.7 | 6.4 | 2.4 | 2.6 |
+| Phase margin, deg (whole loop) | 55 | 77.7 | 71.0 | 67.0 | 70.0 | 75.9 | 71.6 | 78.6 |
+| Unity-gain frequency against mid-rail, % (input) | +/-20 | 9.9 | 7.8 | -12.6 | 12.7 | 6.1 | 9.1 | 8.0 |
+| Start-up, us (bias generator) | 10 | 0.44 | 0.10 | 0.13 | 0.33 | 0.23 | 0.07 | 0.25 |
+| Boost A loop phase margin, deg | 45 | 62.9 | 60.4 | 63.8 | 58.2 | 64.9 | 60.4 | 62.8 |
+| Boost B loop phase margin, deg | 45 | 70.5 | 63.7 | 66.3 | 64.2 | 69.6 | 62.4 | 69.4 |
+| Servo loop phase margin, deg | 45 | 81.0 | 79.5 | 78.6 | 79.7 | 81.2 | 79.1 | 81.6 |
+| Saturation margin, mV (every signal-path device) | 25 | 30.5 | 35.5 | 22.1 | 31.9 | 29.8 | 36.9 | 38.3 |
 
-Every binding row holds at every crossing. ff_hot_rc_high comes closest on offset
-(-0.233 mV against 0.25 mV) and gain (91.9 dB against 90 dB). There the bias current Iu,
-which a res_high_po sets, is lower than at ff_hot, while the fast hot devices still leave
-the P side little room, and Boost B holds px2 with less loop gain. The locked rows already
-cover ff_hot at its own passives, so this case is recorded here and not added as a row.
-The two stretch rows miss at ff_hot_rc_high as they do at ff_hot.
+Every locked row holds at every crossing. ff_hot_low and ff_hot_rc_high come closest on
+gain (107.8 and 107.5 dB against 90 dB), and ff_hot_rc_high on offset (-0.142 mV
+against 0.25 mV). The two stretch rows behave as at ff_hot: the offset span is met and
+the gain asymmetry is missed at the fast hot crossings.
+
+The project's own saturation row (25 mV) is missed at ff_hot_low: the p tail M6 has
+22.0 mV at VDD-0.15 V, where the p pair's common source sits closest to vdd and the fast
+hot devices need the most overdrive. Mirror P (31.5 mV), summing M4 (27.9 mV) and the
+output PMOS (31.8 mV) are next. This is the case of R4.3 in the design review table.
+Its fix, M6 at W=80 nf=8 with its diode M15 at W=40 nf=4 (the same ratio, so the same
+tail current at a lower saturation voltage), gave 36.9 mV there on the schematic and is
+not drawn yet; the p tail's row in the input leaf has no room for three more fingers
+inside its ring.
+
+The loop bench at these corners stepped the common mode by 25 mV or less and by 10 mV
+or less within 150 mV of each switch level. The whole `make crossings` took 23 minutes
+on three cores.
 
 ## A bench that ran out of memory
 
 The first `make crossings` lost the loop bench at ss_hot: ngspice was killed (exit code
 -9) at about 4.6 GB. The deck kept every node of the extracted core in each of its 274 AC
 analyses, and six corners ran at once. The loop bench now saves only the nodes it reads and
-drops each pair of AC plots once written, which keeps one run under 150 MB. The loop rows
-above are from `signoff sim signoff/zaro_crossings.toml loop` with that deck, run at
-ss_hot alone and at the other five together.
+drops each pair of AC plots once written, which keeps one run under 150 MB. That was on
+the previous release's circuit; the results above come from one `make crossings` with
+all seven corners.

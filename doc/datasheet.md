@@ -149,11 +149,14 @@ fails. The held-out steps miss their
 
 Records too long for CI run on the model (`make records`, results in
 `doc/model_records.md`): over a slow ramp from 0.15 V to VDD-0.15 V sampled 1,024 times onto
-4 pF, the worst error is 0.05, 0.33 and 0.23 mV at tt, ss_cold and ff_hot. At ss_cold the
+4 pF, the worst error is 0.05, 0.33 and 0.16 mV at tt, ss_cold and ff_hot (model cards
+fitted to this release's extracted core). At ss_cold the
 worst samples lie near 0.92 V, just above mid-rail, where a step of about 0.1 V from the
 reset level leaves a slow tail. The transistors' function bench shows the same tail at that
-level (0.29 mV after 600 ns at 0.92 V, extracted). Settling against step size is tabled
-there from 10 mV to 1.5 V.
+level (0.29 mV after 600 ns at 0.92 V, extracted, previous release). Settling against
+the input level is tabled there for steps from 10 mV to 1.5 V. At ff_hot the model's own
+offset there (-0.079 mV) lies outside the 0.1% band of the steps of 50 mV and less, so
+those have no settling time.
 
 The model has these limits. Its poles are fitted with the sampling capacitor and its switch
 as the load, so another load does not move them. One card holds one corner, with no

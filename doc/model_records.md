@@ -16,22 +16,28 @@ not counted.
 
 | corner | samples | worst error (mV) | rms error (mV) | at input (V) |
 |---|---|---|---|---|
-| tt | 1024 | -0.048 | 0.043 | 1.000 |
+| tt | 1024 | -0.050 | 0.044 | 0.994 |
 | ss_cold | 1024 | -0.327 | 0.080 | 0.919 |
-| ff_hot | 1024 | -0.231 | 0.153 | 1.800 |
+| ff_hot | 1024 | -0.162 | 0.117 | 1.800 |
 
 ## Settling against step size
 
 Steps centred on mid-rail from a 50 ohm source into the sampling switch and 4 pF,
-0.1 % settling in ns, rising / falling.
+0.1 % settling against the input level in ns, rising / falling.
 
 | step (V) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.01 | 94 / 94 | 111 / 111 | 62 / 62 |
-| 0.02 | 94 / 94 | 111 / 111 | 62 / 62 |
-| 0.05 | 95 / 95 | 120 / 110 | 62 / 62 |
-| 0.1 | 98 / 95 | 182 / 104 | 59 / 63 |
-| 0.2 | 111 / 88 | 207 / 145 | 74 / 58 |
-| 0.5 | 149 / 107 | 291 / 210 | 87 / 116 |
-| 1 | 223 / 208 | 423 / 312 | 146 / 155 |
-| 1.5 | 297 / 283 | 606 / 450 | 212 / 191 |
+| 0.01 | 116 / 87 | 123 / 135 | none |
+| 0.02 | 102 / 91 | 125 / 131 | none |
+| 0.05 | 98 / 94 | 153 / 130 | none |
+| 0.1 | 96 / 96 | 167 / 119 | 79 / 60 |
+| 0.2 | 75 / 101 | 185 / 146 | 53 / 67 |
+| 0.5 | 93 / 132 | 260 / 206 | 76 / 90 |
+| 1 | 228 / 159 | 388 / 330 | 140 / 114 |
+| 1.5 | 305 / 292 | 526 / 468 | 171 / 185 |
+
+Steps marked none have no 0.1 % settling time against the input:
+
+- ff_hot, 0.01 V: output ends -0.07886 mV off the input level of 0.98 V after the step at 1.0005e-06 s, outside the 0.1 % band of 0.01 mV
+- ff_hot, 0.02 V: output ends -0.07889 mV off the input level of 0.985 V after the step at 1.0005e-06 s, outside the 0.1 % band of 0.02 mV
+- ff_hot, 0.05 V: output ends -0.07898 mV off the input level of 1 V after the step at 1.0005e-06 s, outside the 0.1 % band of 0.05 mV
