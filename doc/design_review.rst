@@ -405,7 +405,11 @@ the schematic netlists of commit 9374032.
      - The model bench also compares a 0.2 V step about mid-rail and a step
        from 0.2 V to VDD-0.2 V, which no fit uses (row model_holdout, 15%),
        fails when a pick sits on its grid's edge, and rates five levels per
-       direction or fails.
+       direction or fails. The held-out row is missed (25.2, 54.2 and 27.8%
+       at tt, ss_cold and ff_hot, ``make records`` of this release) and
+       stands in ``signoff/pending``. The 0.2 V step drives the model's
+       input stage into its slew limit, where the transistors stay linear;
+       six attempts are in note model-holdout.
      - model bench (rows model_agreement, model_holdout)
    * - RR9
      - Six mutations of the model and fit code left every test passing, and
