@@ -38,19 +38,13 @@ density than the bias lines, so the tails stay saturated near the rails.
 
 ## Results
 
-The spec phase of `signoff run signoff/zaro.toml` at the three locked corners: tt (1.8 V,
-27 C), ss_cold (1.65 V, -20 C, passives high) and ff_hot (1.95 V, 85 C, passives low).
-zaro_core is simulated from its extracted layout (capacitance only) and zaro_bias from
-its schematic. In that run the model bench stopped at tt on an open-loop fit that ran off
-to infinity; after the fit was mended (note model-slew-fit) the model rows were taken
-from `signoff sim signoff/zaro.toml model` at each corner on the same layout, and the run
-was stopped before its faults check. The model bench's choice of recovery parameters was
-then changed (note model-holdout). The model figures are those of `.ci/run` on a clean
-clone after that change (8.6, 4.9 and 9.5% at tt, ss_cold and ff_hot on the compared
-step, 26.1, 54.4 and 29.3% on the held-out steps). signoff's own table marks these rows "on the schematic" because the bias
-generator is not drawn; the run's `cells.spice` holds the extracted core. Each figure is
-the worst over every point and corner, and the previous release's figure (also
-extracted) is given beside it.
+The spec phase of `signoff run signoff/zaro.toml` in `.ci/run` on a clean clone at the
+three locked corners: tt (1.8 V, 27 C), ss_cold (1.65 V, -20 C, passives high) and ff_hot
+(1.95 V, 85 C, passives low). zaro_core is simulated from its extracted layout
+(capacitance only) and zaro_bias from its schematic. signoff's own table marks these rows
+"on the schematic" because the bias generator is not drawn; the run's `cells.spice` holds
+the extracted core. Each figure is the worst over every point and corner, and the
+previous release's figure (also extracted) is given beside it.
 
 | Row | Limit | This release | Where | Previous release |
 |---|---|---|---|---|
@@ -67,8 +61,8 @@ extracted) is given beside it.
 | Saturation margin, every signal-path device of the extracted core (own row) | 25 mV or more | 25.4 mV | ff_hot, output PMOS | replicas only: 17.5 mV (0 mV row) |
 | Offset span (stretch) | 0.1 mV or less | 0.070 mV | ff_hot | 0.126 mV (not met) |
 | Gain asymmetry between output halves (stretch) | 2 dB or less | 7.47 dB (not met) | ff_hot | 11.1 dB (not met) |
-| Model against transistors, 0.1% settling (model bench) | within 15% | 9.5% (8.6, 4.9, 9.5%) | ff_hot | 9.2% |
-| Model against transistors on steps no fit uses (own row) | within 15% | 54.4% (not met) | ss_cold | not measured |
+| Model against transistors, 0.1% settling (model bench) | within 15% | 9.4% (8.5, 4.8, 9.4%) | ff_hot | 9.2% |
+| Model against transistors on steps no fit uses (own row) | within 15% | 54.2% (not met; 25.2% at tt, 27.8% at ff_hot) | ss_cold | not measured |
 | Phase margin of the fitted model (own row) | 55 deg or more | 77.8 deg | ff_hot | 76.6 deg |
 
 Every binding row is met on the extracted core at all three corners. The drawn core
@@ -76,8 +70,8 @@ Every binding row is met on the extracted core at all three corners. The drawn c
 area of 37,018 um2 (222 x 166 um), and meets its own row (offset of the core alone at
 mid-rail, within 0.25 mV), and its planted layout fault (a via left out of the core
 script) fails LVS. The three circuit faults (the servo bypass, and the Miller units cut to
-a quarter against the transistors' and the model's phase margin) were not confirmed in
-this session's run; the faults check of `.ci/run` judges them. The gain-asymmetry stretch row is missed;
+a quarter against the transistors' and the model's phase margin) each turn their row from
+pass to fail in the same `.ci/run`. The gain-asymmetry stretch row is missed;
 signoff prints it and gates nothing on it, and `signoff/pending` lists it with its best
 figure and three recorded attempts (note stretch-gain-asymmetry).
 
@@ -93,7 +87,9 @@ noise, supply rejection and the model, `doc/core_layout.md` the floor plan and t
 matched-net table, `doc/design_review.rst` the review table, and `doc/notes/` the design
 notes. `doc/model_records.md` (the long records on the model) and `doc/crossings.md` (the
 shortest benches at the crossings of the ranges in the Zaro specification) were made on
-the previous release's circuit and have not been re-run for this one.
+this release's extracted core. Every locked row holds at every crossing. The project's own
+saturation row misses at one crossing (22.0 mV at ff, 1.65 V, 85 C, low passives, the p
+tail at VDD-0.15 V), which `signoff/pending` lists.
 
 ## Set-up and use
 
@@ -110,18 +106,17 @@ make function    # main job: netlists, power-up and eight samples at tt, plot in
 make test        # pytest, then signoff run on signoff/zaro_core.toml and on signoff/zaro.toml
 ```
 
-The core's run ended in SIGNOFF PASS here. The buffer's run lists the model_holdout row in
+The core's run ends in SIGNOFF PASS. The buffer's run lists the model_holdout row in
 `signoff/pending`, so its verdict is SIGNOFF OPEN while that row is missed. `make test`
 exits 0 on SIGNOFF OPEN, because signoff itself exits 0 when everything that failed is
-listed in `signoff/pending`, so the last line of each run is the verdict to read. `.ci/run` installs the system packages,
-prints `signoff/pending` and runs `make test`. In `.ci/run` on a clean clone with an empty HOME here
-(eight cores), pytest and the core's run took a few minutes, and the spec phase of the
-buffer's run 2,846 s, most of it the loop bench and the model bench (about ten minutes a
-corner on the extracted core), and the whole run 75 minutes, above the 30 minutes aimed
-for. Its faults check failed on miller_quarter_model: with the Miller units quartered, the
-model fit at tt stopped on the end of its onset grid and gave no figure. The grid was
-widened after that run (note model-holdout), and the change has not been through
-`.ci/run`.
+listed in `signoff/pending`, so the last line of each run is the verdict to read.
+`.ci/run` installs the system packages, prints `signoff/pending` and runs `make test`.
+
+In `.ci/run` on a clean clone with an empty HOME here (eight cores), the whole run took
+1,543 s (26 minutes): about a minute for set-up, pytest and the core's run, 870 s for the
+spec phase of the buffer's run and 616 s for its faults check. The 300 mismatch samples
+and the loop bench take most of the spec phase, and the transistors' loop bench with the
+Miller units quartered most of the faults check (note ci-run-time).
 
 Results land in `build/signoff/NAME/`: `report.json` with the verdict and every figure,
 `spec/table.md` and `spec/values.csv` with the rows, and one folder for each bench and

@@ -129,17 +129,14 @@ sampling capacitor.
 | Figure (model bench, extracted core, see below) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.1% settling, transistors, rising / falling (ns, extracted) | 209 / 218 | 372 / 326 | 98 / 154 |
-| 0.1% settling, model, rising / falling (ns, model) | 227 / 209 | 391 / 325 | 99 / 139 |
-| Model against transistors, worst edge (%, limit 15) | 8.6 | 4.9 | 9.5 |
-| Model against transistors on steps no fit uses (%, limit 15) | 26.1 | 54.4 | 29.3 |
+| 0.1% settling, model, rising / falling (ns, model) | 226 / 209 | 390 / 325 | 99 / 139 |
+| Model against transistors, worst edge (%, limit 15) | 8.5 | 4.8 | 9.4 |
+| Model against transistors on steps no fit uses (%, limit 15) | 25.2 | 54.2 | 27.8 |
 | Phase margin of the fitted loop at mid-rail (deg, model) | 81.9 | 83.2 | 77.8 |
 | Unity-gain frequency of the fitted loop (MHz, model) | 10.2 | 7.8 | 13.9 |
 
 The figures come from `signoff sim signoff/zaro.toml model` at each corner on this
-layout. The recovery parameters were then chosen again from the bench's own scores with
-the rule of this release (the best candidate of the grid for each edge, note
-model-holdout) and the model's step decks run again, which gives the model rows above
-except the held-out figures at tt and ff_hot, which are from the bench before that change.
+layout, the run that `make records` makes.
 The model's phase margin is that of mid-rail; the phase-margin row takes the worst over
 common mode (67.9 degrees at ff_hot, towards VDD-0.15 V). Its row (model_phase_margin)
 reads a bench of its own, `python3 -m zaro.model loop` (bench model_loop), which runs the
@@ -185,7 +182,7 @@ Systematic offset against common mode at tt:
 
 ![Offset against common mode at tt](plots/offset_tt.png)
 
-Phase margin and unity-gain frequency against common mode at tt, on a grid of 10 mV:
+Phase margin and unity-gain frequency against common mode at tt (plotted from the loop bench's earlier 10 mV grid):
 
 ![Loop gain across common mode at tt](plots/loop_tt.png)
 
