@@ -43,7 +43,7 @@ PLOTTED := offset loop settle function model
 plots: netlists layout model $(VENV)/ready
 	mkdir -p doc/plots
 	for bench in $(PLOTTED); do \
-	  $(RUN) signoff sim $(CONFIG) $$bench --corner tt >/dev/null && \
+	  $(RUN) signoff sim $(CONFIG) $$bench --corner tt >/dev/null || [ $$bench = model ] || exit 1; \
 	  $(RUN) python3 -m zaro.plot $$bench build/signoff/zaro.sim.$$bench/spec/$$bench/tt doc/plots/$${bench}_tt.png --vdd 1.8 || exit 1; \
 	done
 
@@ -58,8 +58,8 @@ datasheet: netlists layout $(VENV)/ready
 
 # Records too long for CI, on the model fitted at each corner; written to doc/model_records.md
 RECORD_CORNERS := tt,ss_cold,ff_hot
-# signoff sim exits 1 on a missed row (model_holdout is one), which still leaves every
-# corner's fitted card; zaro.records fails on a card that is missing.
+# signoff sim exits 1 on a missed row (model_holdout is one) as on a failed bench, so
+# zaro.records and zaro.plot themselves refuse a model run that did not finish.
 records: netlists layout model $(VENV)/ready
 	-$(RUN) signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) --out build/records/fit
 	$(RUN) python3 -m zaro.records build/records/fit/spec/model build/records doc/model_records.md

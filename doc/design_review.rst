@@ -90,8 +90,9 @@ the schematic netlists of commit 9374032.
      - The loop bench steps the common mode by 25 mV or less, and by 10 mV
        or less within 150 mV of each switch level (vsw_n, vsw_p, read from
        the bench's own operating point), where the handovers lie. At
-       ss_cold on the extracted core this grid of 91 points gives the same
-       extremes as the 10 mV grid of 137 points (76.3 degrees, +14.7%).
+       ss_cold on the extracted core this grid of 91 points (signoff sim of
+       the loop bench) gives the same extremes as the 10 mV grid of 137
+       points in the previous ``.ci/run`` (76.3 degrees, +14.7%).
      - loop bench at every corner (rows ugf_flatness, phase_margin)
    * - DR6
      - With Ib below the pair current, the right cascode cuts off once one pair
@@ -506,5 +507,5 @@ the schematic netlists of commit 9374032.
        drawn in this release. The corner ff_hot_low is added to
        ``signoff/zaro_crossings.toml``, and ``make crossings`` on the extracted
        core of this release reads 22.0 mV there (M6 at VDD-0.15 V), so the
-       case stands open (doc/crossings.md).
+       case stands open (Zaro at the crossings, section Results).
      - ``make crossings`` (saturation bench at ff_hot_low)

@@ -39,11 +39,19 @@ def test_plot_model_against_transistors(tmp_path):
         for index in range(1, len(time)):
             vout[index] = vout[index - 1] + (vin[index] - vout[index - 1]) * (1 - np.exp(-1e-9 / lag))
         wrdata.write(tmp_path / f"{name}.dat", ["time", "v(source0)", "v(out0)"], [(time, vin, vout)])
+    (tmp_path / "command.log").write_text("settle_err_pct = 9.5\n")
     output = tmp_path / "model.png"
     assert plot.main(["model", str(tmp_path), str(output), "--vdd", "1.8"]) == 0
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
 def test_plot_model_needs_both_records(tmp_path, capsys):
+    (tmp_path / "command.log").write_text("settle_err_pct = 9.5\n")
     assert plot.main(["model", str(tmp_path), str(tmp_path / "model.png"), "--vdd", "1.8"]) == 1
     assert "step_transistors.dat" in capsys.readouterr().err
+
+
+def test_plot_model_needs_a_bench_that_finished(tmp_path, capsys):
+    (tmp_path / "command.log").write_text("zaro.model: recovery fit chose the end of its grid\n")
+    assert plot.main(["model", str(tmp_path), str(tmp_path / "model.png"), "--vdd", "1.8"]) == 1
+    assert "the model bench did not finish in this folder" in capsys.readouterr().err

@@ -4,6 +4,7 @@ import pytest
 from zaro import records, wrdata
 from zaro.fit import FitError
 from zaro.measure import MeasureError
+from zaro.post import SetupError
 
 
 def test_corner_supply_from_the_header(tmp_path):
@@ -19,6 +20,28 @@ def test_model_top_needs_a_fitted_card(tmp_path):
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
     with pytest.raises(FitError, match="zaro_fit.mod is missing"):
         records.model_top(tmp_path)
+
+
+@pytest.mark.parametrize("log", [
+    None,
+    "zaro.model: onset fit chose the end of its search grid\n",
+    "tran_settle_ns = 208.6\n",
+])
+def test_model_top_needs_a_bench_that_finished(tmp_path, log):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "zaro_fit.mod").write_text(".model zaro_fit zaro\n")
+    if log is not None:
+        (tmp_path / "command.log").write_text(log)
+    with pytest.raises(SetupError, match="the model bench did not finish in this folder"):
+        records.model_top(tmp_path)
+
+
+def test_model_top_takes_a_finished_bench(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "zaro_fit.mod").write_text(".model zaro_fit zaro\n")
+    (tmp_path / "command.log").write_text("settle_err_pct = 8.50513\npm_deg = 81.9\n")
+    top = records.model_top(tmp_path)
+    assert f".include {tmp_path.resolve() / 'zaro_fit.mod'}" in top
 
 
 def ramp_record(path, vdd=1.8, windows=records.SAMPLES, error=0.2e-3):

@@ -30,6 +30,18 @@ class SimulationError(Exception):
     """An ngspice run of the model bench failed."""
 
 
+# The bench writes its card and records before its last runs, and prints figures only
+# once it has finished.
+FINISHED = re.compile(r"^settle_err_pct = \S+$", re.MULTILINE)
+
+
+def check_finished(folder):
+    """Fails unless the model bench's run in `folder` went to its end."""
+    log = folder / "command.log"
+    if not log.is_file() or not FINISHED.search(log.read_text(errors="replace")):
+        raise SetupError(f"{log}: the model bench did not finish in this folder")
+
+
 # decks
 
 def transistor_top(environ):
@@ -385,15 +397,20 @@ def simulate(folder, name, deck):
         raise SimulationError(f"{path}: {detail} (see {log.name})")
 
 
+def fitted_loop(folder):
+    """Two poles and a zero fitted to the loop run in `folder`."""
+    loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
+    return fit.open_loop(loop.scale, loop["lre"], loop["lim"])
+
+
 def extract(folder, vdd):
     """Fit every model parameter from the transistor runs in `folder`."""
     dc = wrdata.read_one(folder / "dc.dat", columns=("vin", "vout", "isupply", "iin"))
     rails = wrdata.read_one(folder / "swing.dat", columns=("vin", "vout"))
-    loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
     admittance = wrdata.read_one(folder / "input.dat", scale="frequency", columns=("yre", "yim"))
     slew_time, slew_vin, slew_vout = edge_record(folder / "slew_step.dat")
 
-    open_loop = fit.open_loop(loop.scale, loop["lre"], loop["lim"])
+    open_loop = fitted_loop(folder)
     vin, vout = dc["vin"], dc["vout"]
     low, high, offsets = fit.offset_table(vin, vout, vdd, open_loop.a0)
     swing_low, swing_high = fit.swing(rails["vin"], rails["vout"], vdd)
@@ -489,8 +506,7 @@ def run_loop(environ):
     vdd = supply(environ)()
     top = transistor_top(environ)
     simulate(folder, "loop", loop_deck(top, vdd))
-    loop = wrdata.read_one(folder / "loop.dat", scale="frequency", columns=("lre", "lim"))
-    return loop_figures(fit.open_loop(loop.scale, loop["lre"], loop["lim"]))
+    return loop_figures(fitted_loop(folder))
 
 
 def run(environ):
@@ -512,6 +528,7 @@ def run(environ):
     return agreement(folder, vdd, open_loop)
 
 
+# looked up when called, so that a test can stand in for either
 MODES = {"all": lambda environ: run(environ), "loop": lambda environ: run_loop(environ)}
 
 

@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from zaro import measure, post, wrdata  # noqa: E402
+from zaro.model import check_finished  # noqa: E402
 
 
 def plot_function(folder, vdd, figure):
@@ -68,6 +69,7 @@ def plot_settle(folder, vdd, figure):
 
 
 def plot_model(folder, vdd, figure):
+    check_finished(folder)
     transistors = wrdata.read_one(
         folder / "step_transistors.dat", scale="time", columns=("source0", "out0"))
     model = wrdata.read_one(folder / "step_model.dat", scale="time", columns=("source0", "out0"))

@@ -14,7 +14,10 @@ import numpy as np
 from zaro import measure, wrdata
 from zaro.fit import FitError
 from zaro.measure import MeasureError, OffLevel
-from zaro.model import OSDI, SimulationError, control, model, settle_steps, simulate, step_deck
+from zaro.model import (
+    OSDI, SimulationError, check_finished, control, model, settle_steps, simulate, step_deck,
+)
+from zaro.post import SetupError
 from zaro.wrdata import DataError
 
 SAMPLES = 1024
@@ -36,6 +39,7 @@ def model_top(fit_folder):
     for path in (header, card):
         if not path.is_file():
             raise FitError(f"{path} is missing (run the model bench at this corner first)")
+    check_finished(fit_folder)
     sampler = Path(__file__).resolve().parent.parent / "benches" / "sampler.spice"
     return f".include {header}\n.include {card}\n.include {sampler}\n"
 
@@ -196,7 +200,9 @@ def main(argv=None):
         return 1
     try:
         results = {corner: run_corner(fits / corner, out / corner) for corner in CORNERS}
-    except (FitError, SimulationError, DataError, MeasureError, subprocess.SubprocessError) as error:
+    except (
+        FitError, SetupError, SimulationError, DataError, MeasureError, subprocess.SubprocessError,
+    ) as error:
         print(f"zaro.records: {error}", file=sys.stderr)
         return 1
     doc.write_text(page(results, "make records"))

@@ -158,9 +158,10 @@ those have no settling time.
 The model has these limits. Its poles are fitted with the sampling capacitor and its switch
 as the load, so another load does not move them. One card holds one corner, with no
 temperature or supply coefficient inside it. It has no noise and no supply rejection. The
-offset table stops at 0.15 V and VDD-0.15 V and holds its end values beyond. It does not
-reproduce the 100 mV overshoot of the transistors after a rising slew at tt, which its
-recovery fit gave up for a better settling curve, as the step response below shows.
+offset table stops at 0.15 V and VDD-0.15 V and holds its end values beyond. After the
+rising slew at tt the transistors overshoot by 75 mV at 156 ns and the model by 82 mV at
+167 ns, because its slew lags the transistors' from the first 20 ns of the edge, as the
+step response below shows (model bench at tt, extracted core and model).
 
 ## Layout
 
@@ -182,7 +183,7 @@ Systematic offset against common mode at tt:
 
 ![Offset against common mode at tt](plots/offset_tt.png)
 
-Phase margin and unity-gain frequency against common mode at tt (plotted from the loop bench's earlier 10 mV grid):
+Phase margin and unity-gain frequency against common mode at tt:
 
 ![Loop gain across common mode at tt](plots/loop_tt.png)
 
