@@ -151,7 +151,7 @@ the schematic netlists of commit 9374032.
        sampled 1,024 times, settling against step size) are ``make records``.
        Step runs cap their time step at 2 ns, model candidates run ten to a
        deck, and the loop bench steps by 25 mV with 10 mV through each
-       handover. ``.ci/run`` on a clean clone took 1,543 s on eight cores
+       handover. ``.ci/run`` on a clean clone took 1,486 s on eight cores
        (note ci-run-time), where the previous release took 75 minutes.
      - wall time of ``.ci/run``
    * - DR11

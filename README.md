@@ -113,8 +113,8 @@ listed in `signoff/pending`, so the last line of each run is the verdict to read
 `.ci/run` installs the system packages, prints `signoff/pending` and runs `make test`.
 
 In `.ci/run` on a clean clone with an empty HOME here (eight cores), the whole run took
-1,543 s (26 minutes): about a minute for set-up, pytest and the core's run, 870 s for the
-spec phase of the buffer's run and 616 s for its faults check. The 300 mismatch samples
+1,486 s (25 minutes): about a minute for set-up, pytest and the core's run, 849 s for the
+spec phase of the buffer's run and 575 s for its faults check. The 300 mismatch samples
 and the loop bench take most of the spec phase, and the transistors' loop bench with the
 Miller units quartered most of the faults check (note ci-run-time).
 

@@ -37,7 +37,7 @@ loaded run are about four times those of one run alone.
 The function bench keeps its 1 ns step. With 5 ns its sampled errors moved by up to
 0.03 mV at tt, and it takes under a minute.
 
-**Run.** `.ci/run` on a clean clone with an empty HOME, eight cores: 1,543 s in all, with
-870 s for the spec phase of `signoff/zaro.toml` (every row as before: 18 of 19 met, the
-held-out model row missed and pending) and 616 s for its faults check, where the
+**Run.** `.ci/run` on a clean clone with an empty HOME, eight cores: 1,486 s in all, with
+849 s for the spec phase of `signoff/zaro.toml` (every row as before: 18 of 19 met, the
+held-out model row missed and pending) and 575 s for its faults check, where the
 transistors' loop bench with the Miller units quartered runs two corners, then the third.

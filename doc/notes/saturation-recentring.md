@@ -31,3 +31,11 @@ from 5 um fingers. k = 1.25 and 1.0 on the p-to-n side were tried and gave -17.6
 Worst margins on the extracted core at ff_hot (signoff sim of the saturation bench,
 before the release run): output pair 25.4 mV, mirror P 27.4 mV, summing cascodes
 28.9 mV, input tails 30.0 mV. The release figures are in the README.
+
+At the crossing ff_hot_low (fast, 85 C, 1.65 V, low passives), outside CI, the p tail
+M6 still falls short: 22.0 mV at VDD-0.15 V on the extracted core (`make crossings`).
+The low supply leaves the p pair's common source closest to vdd while the fast hot
+devices need the largest overdrive. M6 at W=80 nf=8 with M15 at W=40 nf=4, the same
+ratio and so the same tail current at a lower vdsat, gave 36.9 mV there on the
+schematic. It is not drawn yet, because the p tail's row in the input leaf has no room
+for three more fingers inside its ring.
