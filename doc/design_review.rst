@@ -509,3 +509,9 @@ the schematic netlists of commit 9374032.
        core of this release reads 22.0 mV there (M6 at VDD-0.15 V), so the
        case stands open (Zaro at the crossings, section Results).
      - ``make crossings`` (saturation bench at ff_hot_low)
+   * - DS1
+     - Datasheet claimed the ready time for any ramp and the offset to the
+       rails; faster ramps and rail inputs do worse.
+     - minor
+     - Both statements narrowed to the runs.
+     - text only; no bench runs a faster ramp or a rail input

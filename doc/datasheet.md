@@ -33,12 +33,13 @@ The curves are from `make plots`, the benches at tt on the extracted core.
 |---|---|---|---|---|
 | Supply, vdd to vss | 1.65 V | 1.8 V | 1.95 V | |
 | Temperature | -20 C | 27 C | 85 C | |
-| Input, specified range | 0.15 V | | VDD-0.15 V | works from rail to rail, with the offset table held flat outside |
+| Input, specified range | 0.15 V | | VDD-0.15 V | works from rail to rail; the figures on this page hold from 0.15 V to VDD-0.15 V, and an input at either rail is reached slowly, so its sample misses the 1 mV limit of the sampled error within a 600 ns acquisition |
 | Load | | 4 pF | | the SAR ADC's sampling capacitor behind a kit transmission gate (nfet W=10 L=0.15, pfet W=20 L=0.15) |
 | Source resistance | | 50 ohm to 1 kohm | | as in the benches |
 
 There is no clock, no trim and no enable. The output is ready within 0.56 us of the end of
-a supply ramp (extracted, worst over the corners).
+a 1 us or 20 us supply ramp (extracted, worst over the corners). After a faster ramp it takes
+longer.
 
 ## Figures at each corner (extracted)
 
@@ -102,7 +103,8 @@ settling still meets its row.
 compiles it to `build/model/zaro.osdi`). Its ports are vdd, vss, inp, inn and out, in the
 order of zaro_opamp, and the buffer ties inn to out. It holds:
 
-- an input offset against common mode, as a table of eleven points from 0.15 V to VDD-0.15 V;
+- an input offset against common mode, as a table of eleven points from 0.15 V to VDD-0.15 V,
+  held at its end values outside that range;
 - an open loop with the DC gain a0, two poles and a zero;
 - a slew limit for each direction, as a table of seven points against the level of inn, so
   that the slew rate follows the input pair that carries it;
